@@ -1,5 +1,5 @@
 * Change amplifier
-.subckt change_amp vdda vss in out vdiff vpr rstb
+.subckt change_amp vdda vss in out vdiff vpr rstb sleep
 * input capacitor C1, twenty units with the top plate on the floating node
 XC1_1 fg in sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC1_2 fg in sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -26,16 +26,26 @@ XC1_20 fg in sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC2 fg out sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * inverting stage
-* input pfet: 2/2 keeps the threshold offset near 3 mV sigma and sits in weak inversion at 5 nA
-XMP out fg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sink: 1/4 for current matching with the comparator sinks
-XMN ncas vdiff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* input pfet: two 2/2 units, the comparator pfet geometry, so the mirror ratios alone set the thresholds
+XMP1 out fg samp vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 out fg samp vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink: two bias units, 6.7 nA
+XMN1 ncas vdiff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2 ncas vdiff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode on vpr, one pfet Vgs below vdda: a plain sink held the gain near 140, the cascode gives about 900
 XMC out vpr ncas vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset switch
 * minimum pfet: the least charge injection and junction leakage on the floating node
 XMR fg rstb out vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* power-down level
+XMCA samp sleep vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Pull the output and, through the closed reset, the floating node to vss while asleep.
+* On waking, the input pfet then charges them up to the reset level within microseconds.
+* From vdda the sink alone took over 180 us to bring them down at ss_cold. The input pfet
+* is cut at its source meanwhile, so it does not conduct into the pull-down.
+XMS out sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
 CWFG fg vss 2f

@@ -12,8 +12,8 @@ XMC6 clr clrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * the clear closes the reset switch at once; the release waits for vrefr's current to charge rstb
 XMS1 rstb clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 rstb clr sm vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* starving pfet: half the bias generator's 0.84/4 diode, about 1 nA
-XMS3 sm vrefr vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* starving pfet: one bias unit, 1 nA
+XMS3 sm vrefr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * timing capacitor: pfet gate, about 17 fF while rstb is below vdda - Vtp
 XMS4 vdda rstb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

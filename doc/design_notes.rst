@@ -1,0 +1,89 @@
+Design notes
+============
+
+Each note records a failure met while designing the tile, its cause and the fix.
+Figures come from schematic simulations with ``signoff sim`` at the corner named.
+
+Bias generator and supply
+-------------------------
+
+Comparator current in power-down
+   The first ``supply`` run at ff_hot drew 554 nA from vdda in power-down. The change
+   amplifier output floated near 1.58 V with its sink off, so the comparator pfets on
+   it conducted into their drain clamps (review finding R3). The change amplifier now
+   pulls its output to vdda while ``sleep`` is high, through a long-channel pfet
+   driven by a local inverter.
+
+Ideal reference in power-down
+   With the bias generator's series switch open, the bench's ideal 10 nA source
+   dragged the ``iref`` pin far below vss and forced its current through the switch's
+   leakage, 10 nA at tt. A real reference has the compliance of a mirror output, so
+   the benches now draw ``iref`` through a kit nfet mirror (``benches/reference.spice``)
+   that settles near vss when the switch opens.
+
+Long-channel series switch
+   A 1/2 um series switch in the reference path passed only 3.2 nA at tt, because
+   its source sits at the master diode's gate, about 0.8 V below its n-well, and the
+   body effect raises its threshold. The switch stays at 0.15 um.
+
+Short-channel leakage at ff_hot
+   After the fixes above, power-down current at ff_hot is still about 560 nA. It is
+   subthreshold leakage of the minimum-length logic in every pixel (47 nA in each
+   request driver inverter). The stretch row of 5 nA needs long-channel or stacked
+   logic in the handshake and comparators.
+
+Change amplifier
+----------------
+
+Slow recharge of C1 on waking
+   With the amplifier output held at vdda in power-down, the whole tile at ss_cold sent
+   an OFF request from every pixel 11 us after the reset was released, and then an ON
+   request every 16 us. The reset level had not settled by the release (1.15 V and
+   still falling at 186 us), because only the 6.7 nA sink could discharge C1 through
+   the closed reset. The output is now pulled to vss in power-down, and the input pfet
+   is cut at its source by a series switch, so it does not conduct into the pull-down.
+   On waking the pfet charges C1 up to the reset level within a few microseconds. The
+   comparator pfets are cut at their sources in the same way.
+
+Photoreceptor
+-------------
+
+Phase margin of the stand-in
+   The first photoreceptor had a 1/2 um amplifier and a loop gain of about 85, which
+   gave a phase margin of 14.5 degrees between 20 and 60 nA, where the photodiode pole
+   meets the amplifier pole. A minimum-length amplifier brings the loop gain to about
+   20, still with only 23 degrees.
+
+Loop gain of 3 to 5 not reachable
+   A common-source stage with a current-source load has at least its intrinsic gain,
+   about 27 at 0.15 um in weak inversion, and a lower load impedance would make the
+   bias current swing exponentially over the output range. The loop gain is 12 to 31
+   over the corners, and the loop is damped by compensation instead. The threshold
+   chain's (1 + 1/L) term is therefore close to 1.
+
+Miller capacitor alone
+   A Miller capacitor from the amplifier output to the photodiode node stalled near
+   39 degrees, because of its right-half-plane zero near the crossover. A 170 fF
+   capacitor on the amplifier output makes the amplifier pole dominant at high light,
+   and the two together give 54.7 degrees at worst (tt, 2 nA).
+
+Settling at 20 pA
+   A 35 fF Miller capacitor, multiplied by the amplifier gain onto the photodiode
+   node, slowed the 20 pA start-up to 300 us. A 14 fF capacitor gives about 150 us at
+   tt.
+
+Floating output in power-down
+   The follower output floated in power-down because the follower and its sink are
+   both off. A ``sleep`` pull-down now holds it at vss.
+
+Wake-up sequencer in co-simulation
+----------------------------------
+
+Time reversal in Icarus
+   Runs at ss_cold and ff_hot stopped with "time reversal in Icarus Shim VPI". An
+   output posted by d_cosim with its default 1 ns delay, during an analog step that
+   had already been accepted, made d_cosim cut that step back after Icarus had run past
+   it. The d_cosim output delay is now 1 us, longer than a half clock period, so an
+   output is normally posted directly instead of cutting the step back, and the
+   sequencer's time precision is 1 ns. Every sequencer output, and so every request
+   seen by the receiver, therefore lags the RTL by 1 us.

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan of the tile was reviewed before any circuit was designed, by reviewers who
+had no part in it and read only the requirements and the plan. They worked concrete
+cases by hand and reported the faults that they could show. The plan was then fixed
+and no requirement was eased. A second reading of the plan added cases S1 and S2, and
+the first landed cells were simulated together at tt and ff_hot, which gave R1 to R3.
+
+Each row names the bench (a ``[[bench]]`` of ``signoff/lervia.toml``) whose run covers
+the case. A row whose cover is not built yet says so, and the part is listed in
+``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At ff_hot the photodiode's dark current adds to the 20 pA background. At
+       1.6 to 15 pA a step of 1.32 moves ln I by only 0.17 to 0.25, so a threshold of
+       0.24 gives no event and the tile's 20 pA pixel sees 0.92 instead of 1.0.
+     - step and tile rows
+     - The photodiode bench model carries its own dark current term, 40 fA at 27 C
+       doubling every 7 C (2.8 pA at 70 C), and the threshold at ff_hot is held at or
+       below 0.22.
+     - ``steps`` at 20 pA and ``tile`` at ff_hot
+   * - DR2
+     - The chain was sized with rON of about 17 and a loop factor (1 + 1/L) of 1,
+       while L is near 4. That gives 0.249 at tt, above 0.24.
+     - threshold rows
+     - rON of about 10 and rOFF of about 1/10, with (1 + 1/L) carried in the spread
+       and in the mismatch conversion.
+     - ``threshold`` at every corner, and L printed by ``pr_loop``
+   * - DR3
+     - A photodiode node that starts at vdda leaves the feedback transistor off, and
+       200 pA alone takes 400 to 560 us to discharge it.
+     - start-up and wake-up rows
+     - ``sleep`` pulls the photodiode node and the photoreceptor output to vss in
+       power-down.
+     - ``startup`` from both rails at every corner
+   * - DR4
+     - A 30 us release wait against a refractory period of up to 50 us lets a step
+       1 us after arming fall inside the reset.
+     - wake-up events
+     - Refractory period of 10 to 20 us at every corner, a release wait of 1.5 times
+       the longest, and the wake-up step 1 us after ``armed``.
+     - ``wakeup`` at every corner, ``refractory_us`` printed by ``steps``
+   * - DR5
+     - A ramp of 1.0 in 1 ms with a 40 us refractory period gives 3 events at a
+       threshold of 0.22, and the 200 nA pixel ramped up leaves the range.
+     - tile rows
+     - Ramps of 0.2 per ms with a settle at each turn, every ramp inside 20 pA to
+       200 nA (the 200 nA pixel falls first).
+     - ``tile`` at every corner
+   * - DR6
+     - BSIM4's default gmin of 1e-12 S leaks about 1 pA into the floating node, which
+       then drifts across the trip within a few ms. The kit junction model also gives
+       70 to 90 fA at 70 C for a minimum diffusion.
+     - step rows in simulation, leakage budget
+     - gmin of 1e-15 in ``[spice] options``, and background activity recorded from
+       the kit's junction leakage.
+     - ``steps`` at every corner; the floating-node drift of the model bench is not
+       built yet
+   * - DR7
+     - The photoreceptor's worst phase margin lies where its two poles meet, which can
+       fall between whole decades.
+     - stability row
+     - ``pr_loop`` sweeps the background in quarter decades, and L is held between 3
+       and 5.
+     - ``pr_loop`` at every corner
+   * - DR8
+     - A sequencer at transistor level in the whole-tile transients would take about
+       230 CPU minutes.
+     - CI time
+     - The sequencer runs in Icarus through d_cosim with its clock in the XSPICE
+       digital domain.
+     - run time printed by ``.ci/run``
+   * - DR9
+     - The sequencer's flip-flops on a shared supply draw about 0.5 uW and break the
+       power-down row.
+     - power rows
+     - The analog tile has its own supply ``vdda``, on which both supply rows are
+       judged.
+     - ``supply`` at every corner
+   * - S1
+     - Unlatched requests: a light reversal before a late acknowledge withdraws the ON
+       request and raises an OFF one, which the acknowledge then erases.
+     - protocol
+     - The handshake latches the first trip, locks out the other polarity and clears
+       only on ``ack`` or ``hold``.
+     - not covered by a run yet, listed in ``signoff/pending``
+   * - S2
+     - A fixed settle count arms dim pixels before their photoreceptors have settled,
+       because the photodiode node overshoots and falls back at Iph/Cpd only.
+     - false events after arming
+     - The photodiode node's start-up overshoot is limited so that a 20 pA
+       photoreceptor settles within the counted time.
+     - ``startup`` and ``wakeup`` at 20 pA
+
+Review of the first cells
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - On a slow upward ramp the ON comparator output sat near mid-rail while the ON
+       latch was half set, and the time step decided the polarity of the event.
+     - event counts
+     - A regenerative comparator output, so the latches see clean levels.
+     - ``threshold`` and ``tile`` (no wrong-polarity request)
+   * - R2
+     - ON tripped after 3.8 mV at the amplifier input and OFF after 9.8 mV, because
+       the OFF sink ran at a quarter of its planned current.
+     - threshold rows
+     - Trip points set symmetric about the settled reset level by the mirror ratios.
+     - ``threshold`` at every corner
+   * - R3
+     - With the biases off the amplifier output floated near 1.6 V and the
+       comparator pfets conducted into their drain clamps, 141 nA at ff_hot.
+     - power-down row
+     - The change amplifier output is pulled to vdda in power-down, so the
+       comparator pfets are off.
+     - ``supply`` at every corner

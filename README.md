@@ -1,0 +1,95 @@
+# Lervia
+
+Lervia is a hard SKY130 macro that gives a wake-up microcontroller a 2 x 2 tile of
+event-driven temporal-contrast pixels. Each pixel follows the TMPDIFF pixel: a
+logarithmic photoreceptor drives a self-clocked switched-capacitor change amplifier
+of gain 20 (C1 of 20 unit `cap_mim_m3_1` capacitors against C2 of one), whose output
+trips an ON or an OFF comparator when ln I has moved by about 0.2 since the last
+reset. The 4-phase acknowledge resets the amplifier through a starved-inverter
+refractory stage, so comparator offset is divided by the amplifier gain. A mirror
+bias generator, fed from one 10 nA reference, biases the four pixels, and a
+SystemVerilog sequencer powers the biases, holds the amplifiers in reset while the
+photoreceptors settle, arms the pixels and clamps the requests in power-down.
+
+```
+ iref ──► bias generator ── vpr vsf vdiff von voff vrefr, sleep ───────┐
+             ▲ bias_en                                                  ▼
+ clk ──►  wake sequencer ── hold ──────────────────────────►  pixel[3:0]
+ rst_n ─►  (sky130_fd_sc_hd, vddd)                            photodiode ─ pd
+ enable ─►      │  ▲ raw req_on/req_off[3:0]                  photoreceptor ─► source follower
+ armed ◄────────┘  └─────────────────────────────────────────  C1 = 20 Cu ─► change amp (C2 = Cu, reset)
+ req_on/req_off[3:0] ◄── clamped while not armed                ON / OFF comparators ─► handshake
+ ack[3:0] ────────────────────────────────────────────────────► refractory reset
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors with estimated wire loads,
+no layout yet), from one run of `signoff run signoff/lervia.toml` at the corners tt
+(1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). The worst
+value is given with the corner where it occurs.
+
+| Row | Limit | Worst | Corner |
+| --- | --- | --- | --- |
+| ON threshold | 0.16 to 0.24 | 0.180 (range 0.180 to 0.209) | ff_hot |
+| OFF threshold | 0.16 to 0.24 | 0.179 (range 0.179 to 0.194) | ff_hot |
+| ON threshold sigma, 30 samples | at most 0.035 | 0.0124 | tt |
+| OFF threshold sigma, 30 samples | at most 0.035 | 0.0134 | tt |
+| Step of 1.32, latency at 20 pA, 2 nA, 200 nA | at most 3 ms | 0.095 ms | ff_hot, 20 pA |
+| Step of 1.32, requests in 5 ms | exactly 1 | 1 | every corner |
+| Photoreceptor linearity | at most 5 % | 2.67 % | ff_hot |
+| Photoreceptor phase margin, quarter decades | at least 45 deg | 54.6 deg | ff_hot |
+| Photoreceptor start-up at 200 pA | at most 300 us | 97.8 us | ff_hot |
+| Change amplifier phase margin | at least 45 deg | 90.0 deg | ss_cold |
+| Wake-up, enable to armed at 200 pA | at most 300 us | 213.5 us | ss_cold |
+| Wake-up, requests before the step | 0 | 0 | every corner |
+| Wake-up, step latency | at most 1 ms | 0.036 ms | ss_cold |
+| Wake-up, requests after the step | exactly 1 | 1 | every corner |
+| Active power at 200 pA | at most 1.7 uW | 0.406 uW | tt |
+| Power-down current (stretch) | at most 5 nA | 594 nA, missed | ff_hot |
+| Whole tile, requests per ramp of 1.0 | 4 to 6 | 4 at tt, 3 at ss_cold (missed) | ss_cold |
+| Start-up at 20 pA (own row) | at most 180 us | 152 us | ss_cold |
+| Wake-up at 20 pA, requests before and after the step (own rows) | 0 and 1 | 0 and 1 | every corner |
+
+The pixel model, the sequencer's self-checking bench and reset test, the OpenROAD
+flow, the layout and the planted faults are not built yet. Every row that is not met
+and every part not yet built is listed with its reason in `signoff/pending`, which
+`.ci/run` prints.
+
+## Use
+
+Run the whole tile with the sequencer at typical:
+
+    make tile
+
+Run the measurement tests and the whole sign-off, as CI does:
+
+    make check
+
+`.ci/run` installs the Python packages, checks the tools, runs `make check`, prints
+`signoff/pending` and its own run time.
+
+## Tools
+
+| Tool | Use |
+| --- | --- |
+| ngspice 45 | every bench, with XSPICE and d_cosim |
+| Icarus Verilog | the sequencer in co-simulation (`make` compiles it) |
+| SKY130 PDK under `PDK_ROOT` | device models and `sky130_fd_sc_hd` |
+| Python 3 with numpy and pytest | event measurements and their tests |
+| `signoff` | the project's sign-off command |
+
+`signoff run` judges every row of `signoff/lervia.limits.toml` at every corner and
+ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
+
+## Files
+
+| Folder | Contents |
+| --- | --- |
+| `cells/` | one subcircuit a file: photoreceptor, change amplifier, comparators, handshake, pixel, bias generator, tile |
+| `benches/` | ngspice decks, the photodiode model, the bench reference, receiver and whole-tile rig |
+| `rtl/`, `tb/` | the wake-up sequencer and its reset test |
+| `measure/`, `tests/` | event measurements and their tests |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
