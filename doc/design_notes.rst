@@ -87,3 +87,59 @@ Time reversal in Icarus
    output is normally posted directly instead of cutting the step back, and the
    sequencer's time precision is 1 ns. Every sequencer output, and so every request
    seen by the receiver, therefore lags the RTL by 1 us.
+
+Tile at ss_cold
+---------------
+
+The whole tile at ss_cold gives 3 ON requests instead of 4 on the 20 pA, 200 pA and
+2 nA pixels' rising ramps. The first request of each ramp comes at 0.20 to 0.23 in
+ln I, as in the ``threshold`` bench, but the later ones are 1.33 to 1.37 ms apart at
+0.2 per ms, so 0.265 to 0.275. After each reset the change amplifier output climbs
+about 20 mV above the reset level while the refractory ramp opens the switch
+(0.773 V to 0.797 V at ss_cold, pixel 0), and then follows the light. The cause is
+not found yet. Three attempts were simulated, each on the whole tile at tt, ss_cold
+and ff_hot with a 1 us receiver:
+
+1. Switch gate squared up by two inverters, so the switch stays closed until rstb
+   crosses mid-rail. Every pixel then fired the opposite polarity about 15 us after
+   an event, and the pixels fired together (up to 20 requests a ramp at tt).
+2. An nfet added to the pfet switch (a transmission gate). ss_cold and tt then gave
+   4 to 6, but the nfet's charge injection moved the thresholds apart (ON 0.209,
+   OFF 0.174 at tt), ff_hot gave 7 OFF requests on the 200 nA pixel, and ss_cold
+   one wrong-polarity request.
+3. A low-threshold pfet switch (``pfet_01v8_lvt``, 0.42/0.35 um), to conduct at the
+   0.78 V reset level of ss_cold. Thresholds stayed symmetric (0.193 and 0.190 at
+   tt) but ss_cold still gave 3, and ff_hot one wrong-polarity request.
+
+A 5 us acknowledge instead of 1 us did not help either. The plain pfet switch is
+kept, and the tile row stays on the pending list at ss_cold.
+
+Handshake
+---------
+
+OFF request on the ON acknowledge
+   The acknowledge cleared one latch while the other latch's set path was still
+   enabled, so an OFF request could appear as the ON request was acknowledged. The
+   latches are now cleared two gates after ``rdy`` has disabled both set paths.
+
+Latch flips with no input
+   With full-strength cross-coupled latches, a request sometimes flipped at the first
+   time step of an edge elsewhere in the tile (another pixel's acknowledge), with
+   ``on`` and ``off`` at 0 V and ``vrefr`` unchanged. It disappeared with a 0.05 ns
+   maximum step. The few fC on a latch node lie below ngspice's charge tolerance, so a
+   coarse step was never rejected and Newton landed on the other stable state. Each
+   latch is now a state node of about 35 fF with a keeper starved to 1.3 nA each way,
+   which cannot flip within a 1 us step.
+
+Request lost at ff_hot
+   Minimum-length off devices leaked about as much as the 1.3 nA keeper holds, and a
+   request decayed after 120 us at ff_hot. The clear pfet and the keeper switches are
+   now 1 um long.
+
+Refractory period at ff_hot
+   With a 1/2 um timing capacitor the refractory period fell to 9.9 us at ff_hot. A
+   1/3 um pfet gives 12.5 us at ff_hot and 19.9 us at ss_cold.
+
+Floating node in power-down
+   The starved inverter's internal node floated in power-down, where ``vrefr`` sits
+   at vdda. A pfet on ``clrb`` now holds it at vdda while the reset is closed.

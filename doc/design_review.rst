@@ -52,7 +52,8 @@ Review of the plan
      - wake-up events
      - Refractory period of 10 to 20 us at every corner, a release wait of 1.5 times
        the longest, and the wake-up step 1 us after ``armed``.
-     - ``wakeup`` at every corner, ``refractory_us`` printed by ``steps``
+     - ``wakeup`` at every corner, ``refractory_us`` printed by ``steps``, and the
+       ``late_ack_refractory`` row of 10 to 20 us
    * - DR5
      - A ramp of 1.0 in 1 ms with a 40 us refractory period gives 3 events at a
        threshold of 0.22, and the 200 nA pixel ramped up leaves the range.
@@ -96,7 +97,8 @@ Review of the plan
      - protocol
      - The handshake latches the first trip, locks out the other polarity and clears
        only on ``ack`` or ``hold``.
-     - not covered by a run yet, listed in ``signoff/pending``
+     - ``late_ack`` at every corner (rows ``late_ack_events``, ``late_ack_locked``
+       and ``late_ack_held``)
    * - S2
      - A fixed settle count arms dim pixels before their photoreceptors have settled,
        because the photodiode node overshoots and falls back at Iph/Cpd only.
