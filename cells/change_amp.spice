@@ -36,8 +36,23 @@ XMN2 ncas vdiff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XMC out vpr ncas vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset switch
-* minimum pfet: the least charge injection and junction leakage on the floating node
-XMR fg rstb out vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Twice the minimum width, with a minimum dummy on the floating node driven from the
+* opposite phase: the dummy takes back the switch's half of the channel charge and
+* its overlap charge. The squared drive alone shifted the output by 0.022 in ln I at
+* ff_hot.
+XMR fg gate out vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRD fg rstbb fg vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* switch drive
+* Square up the refractory ramp, so the switch stays closed until rstb crosses
+* mid-rail. Driven by the ramp itself, the switch opened within about 3 us of the
+* acknowledge, before the floating node had recovered from sharing charge with the
+* output, and left the output 20 mV on the far side of the reset level at ss_cold.
+* long channel: little crossover current while rstb ramps
+XMD1 rstbb rstb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD2 rstbb rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD3 gate rstbb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD4 gate rstbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * power-down level
 XMCA samp sleep vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -50,4 +65,5 @@ XMS out sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 * wire loads
 CWFG fg vss 2f
 CWOUT out vss 3f
+CWGATE gate vss 1f
 .ends change_amp

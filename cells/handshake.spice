@@ -14,8 +14,9 @@ XMS1 rstb clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XMS2 rstb clr sm vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * starving pfet: one bias unit, 1.3 nA
 XMS3 sm vrefr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* timing capacitor: pfet gate, about 25 fF while rstb is below vdda - Vtp
-XMS4 vdda rstb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* timing capacitor: pfet gate, about 17 fF while rstb is below vdda - Vtp, plus the
+* change amplifier's switch driver on rstb
+XMS4 vdda rstb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Hold sm at vdda while the reset is closed. In power-down vrefr sits at vdda and
 * XMS3 is off, which would leave sm floating.
 XMS5 sm clrb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

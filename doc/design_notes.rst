@@ -91,28 +91,38 @@ Time reversal in Icarus
 Tile at ss_cold
 ---------------
 
-The whole tile at ss_cold gives 3 ON requests instead of 4 on the 20 pA, 200 pA and
-2 nA pixels' rising ramps. The first request of each ramp comes at 0.20 to 0.23 in
-ln I, as in the ``threshold`` bench, but the later ones are 1.33 to 1.37 ms apart at
-0.2 per ms, so 0.265 to 0.275. After each reset the change amplifier output climbs
-about 20 mV above the reset level while the refractory ramp opens the switch
-(0.773 V to 0.797 V at ss_cold, pixel 0), and then follows the light. The cause is
-not found yet. Three attempts were simulated, each on the whole tile at tt, ss_cold
-and ff_hot with a 1 us receiver:
+The whole tile at ss_cold gave 3 ON requests instead of 4 on the 20 pA, 200 pA and
+2 nA pixels' rising ramps. The first request of each ramp came at 0.20 to 0.23 in
+ln I, as in the ``threshold`` bench, but the later ones were 1.33 to 1.37 ms apart at
+0.2 per ms, so 0.265 to 0.275. When the reset closes, the output, about 100 mV from
+the reset level, shares its charge with the floating node, which moves by about
+9 mV. The amplifier, connected as a diode through the switch, restores the node
+only over several microseconds, but the pfet switch driven by the refractory ramp
+opened within about 3 us of the acknowledge. The part of the error still on the
+floating node then appeared about 23 times larger at the output, 20 mV on the far
+side of the reset level (0.773 V to 0.797 V at ss_cold, pixel 0).
+
+Four attempts were simulated on the whole tile at tt, ss_cold and ff_hot:
 
 1. Switch gate squared up by two inverters, so the switch stays closed until rstb
-   crosses mid-rail. Every pixel then fired the opposite polarity about 15 us after
-   an event, and the pixels fired together (up to 20 requests a ramp at tt).
-2. An nfet added to the pfet switch (a transmission gate). ss_cold and tt then gave
-   4 to 6, but the nfet's charge injection moved the thresholds apart (ON 0.209,
-   OFF 0.174 at tt), ff_hot gave 7 OFF requests on the 200 nA pixel, and ss_cold
-   one wrong-polarity request.
-3. A low-threshold pfet switch (``pfet_01v8_lvt``, 0.42/0.35 um), to conduct at the
-   0.78 V reset level of ss_cold. Thresholds stayed symmetric (0.193 and 0.190 at
-   tt) but ss_cold still gave 3, and ff_hot one wrong-polarity request.
+   crosses mid-rail. With the first handshake every pixel then fired the opposite
+   polarity about 15 us after an event, and pixels fired together. Those requests
+   came from the latch flips described under Handshake, not from the change
+   amplifier.
+2. An nfet added to the pfet switch (a transmission gate). ss_cold and tt gave 4 to
+   6, but the nfet's charge injection moved the thresholds apart (ON 0.209, OFF
+   0.174 at tt), and ff_hot gave 7 OFF requests on the 200 nA pixel.
+3. A low-threshold pfet switch (``pfet_01v8_lvt``, 0.42/0.35 um). ss_cold still gave
+   3 requests.
+4. With the new handshake, attempt 1 again. The tile gave 4 to 6 at every corner,
+   but the sharp turn-off shifted the output by 0.022 in ln I at ff_hot
+   (``reset_injection``), and the driver's gates on rstb lengthened the refractory
+   period to 23.8 us at ss_cold.
 
-A 5 us acknowledge instead of 1 us did not help either. The plain pfet switch is
-kept, and the tile row stays on the pending list at ss_cold.
+The switch is now twice the minimum width, with a minimum dummy driven from the
+opposite phase, which brings the injection within 0.007 at every corner, and the
+handshake's timing capacitor is shortened to 1/2 um to make up for the driver's
+load.
 
 Handshake
 ---------
@@ -137,8 +147,9 @@ Request lost at ff_hot
    now 1 um long.
 
 Refractory period at ff_hot
-   With a 1/2 um timing capacitor the refractory period fell to 9.9 us at ff_hot. A
-   1/3 um pfet gives 12.5 us at ff_hot and 19.9 us at ss_cold.
+   With a 1/2 um timing capacitor alone the refractory period fell to 9.9 us at
+   ff_hot, and a 1/3 um pfet was used. Once the change amplifier's switch driver
+   loaded rstb, the 1/3 um pfet gave 23.8 us at ss_cold, and 1/2 um is used again.
 
 Floating node in power-down
    The starved inverter's internal node floated in power-down, where ``vrefr`` sits

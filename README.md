@@ -31,25 +31,28 @@ value is given with the corner where it occurs.
 
 | Row | Limit | Worst | Corner |
 | --- | --- | --- | --- |
-| ON threshold | 0.16 to 0.24 | 0.180 (range 0.180 to 0.209) | ff_hot |
-| OFF threshold | 0.16 to 0.24 | 0.179 (range 0.179 to 0.194) | ff_hot |
-| ON threshold sigma, 30 samples | at most 0.035 | 0.0124 | tt |
-| OFF threshold sigma, 30 samples | at most 0.035 | 0.0134 | tt |
-| Step of 1.32, latency at 20 pA, 2 nA, 200 nA | at most 3 ms | 0.095 ms | ff_hot, 20 pA |
+| ON threshold | 0.16 to 0.24 | 0.177 (range 0.177 to 0.212) | ff_hot |
+| OFF threshold | 0.16 to 0.24 | 0.183 (range 0.183 to 0.192) | ff_hot |
+| ON threshold sigma, 30 samples | at most 0.035 | 0.0114 | tt |
+| OFF threshold sigma, 30 samples | at most 0.035 | 0.0126 | tt |
+| Step of 1.32, latency at 20 pA, 2 nA, 200 nA | at most 3 ms | 0.145 ms | ff_hot, 20 pA |
 | Step of 1.32, requests in 5 ms | exactly 1 | 1 | every corner |
 | Photoreceptor linearity | at most 5 % | 2.67 % | ff_hot |
 | Photoreceptor phase margin, quarter decades | at least 45 deg | 54.6 deg | ff_hot |
-| Photoreceptor start-up at 200 pA | at most 300 us | 97.8 us | ff_hot |
+| Photoreceptor start-up at 200 pA | at most 300 us | 95.3 us | ff_hot |
 | Change amplifier phase margin | at least 45 deg | 90.0 deg | ss_cold |
 | Wake-up, enable to armed at 200 pA | at most 300 us | 213.5 us | ss_cold |
 | Wake-up, requests before the step | 0 | 0 | every corner |
-| Wake-up, step latency | at most 1 ms | 0.036 ms | ss_cold |
+| Wake-up, step latency | at most 1 ms | 0.037 ms | ss_cold |
 | Wake-up, requests after the step | exactly 1 | 1 | every corner |
-| Active power at 200 pA | at most 1.7 uW | 0.406 uW | tt |
-| Power-down current (stretch) | at most 5 nA | 594 nA, missed | ff_hot |
-| Whole tile, requests per ramp of 1.0 | 4 to 6 | 4 at tt, 3 at ss_cold (missed) | ss_cold |
-| Start-up at 20 pA (own row) | at most 180 us | 152 us | ss_cold |
+| Active power at 200 pA | at most 1.7 uW | 0.416 uW | tt |
+| Power-down current (stretch) | at most 5 nA | 632 nA, missed | ff_hot |
+| Whole tile, requests per ramp of 1.0 | 4 to 6 | 4 (range 4 to 6) | every corner |
+| Start-up at 20 pA (own row) | at most 180 us | 151 us | ss_cold |
 | Wake-up at 20 pA, requests before and after the step (own rows) | 0 and 1 | 0 and 1 | every corner |
+| Request held through a 200 us acknowledge (own rows) | 1 request, none dropped or swapped | as required | every corner |
+| Refractory period (own row) | 10 to 20 us | 12.0 to 18.8 us | ss_cold |
+| Reset charge injection (own row) | within 0.01 | -0.0062 | ff_hot |
 
 The pixel model, the sequencer's self-checking bench and reset test, the OpenROAD
 flow, the layout and the planted faults are not built yet. Every row that is not met
