@@ -10,9 +10,10 @@ Bias generator and supply
 Comparator current in power-down
    The first ``supply`` run at ff_hot drew 554 nA from vdda in power-down. The change
    amplifier output floated near 1.58 V with its sink off, so the comparator pfets on
-   it conducted into their drain clamps (review finding R3). The change amplifier now
-   pulls its output to vdda while ``sleep`` is high, through a long-channel pfet
-   driven by a local inverter.
+   it conducted into their drain clamps (review finding R3). The change amplifier
+   output was first pulled to vdda while ``sleep`` is high, and is now pulled to vss
+   with the amplifier and comparator pfets cut at their sources (see Change
+   amplifier).
 
 Ideal reference in power-down
    With the bias generator's series switch open, the bench's ideal 10 nA source
@@ -27,7 +28,7 @@ Long-channel series switch
    body effect raises its threshold. The switch stays at 0.15 um.
 
 Short-channel leakage at ff_hot
-   After the fixes above, power-down current at ff_hot is still about 560 nA. It is
+   After the fixes above, power-down current at ff_hot is still 520 to 630 nA. It is
    subthreshold leakage of the minimum-length logic in every pixel (47 nA in each
    request driver inverter). The stretch row of 5 nA needs long-channel or stacked
    logic in the handshake and comparators.
@@ -65,7 +66,7 @@ Miller capacitor alone
    A Miller capacitor from the amplifier output to the photodiode node stalled near
    39 degrees, because of its right-half-plane zero near the crossover. A 170 fF
    capacitor on the amplifier output makes the amplifier pole dominant at high light,
-   and the two together give 54.7 degrees at worst (tt, 2 nA).
+   and the two together give 54.6 degrees at worst (ff_hot).
 
 Settling at 20 pA
    A 35 fF Miller capacitor, multiplied by the amplifier gain onto the photodiode
@@ -154,3 +155,54 @@ Refractory period at ff_hot
 Floating node in power-down
    The starved inverter's internal node floated in power-down, where ``vrefr`` sits
    at vdda. A pfet on ``clrb`` now holds it at vdda while the reset is closed.
+
+Comparators
+-----------
+
+Slow comparator edges
+   The comparator drains drive plain long-channel inverters, so ``on`` can sit near
+   mid-rail for microseconds on a slow ramp (review finding R1). With the first
+   handshake the time step then decided the polarity of an event. The handshake's
+   latches now hold a clean state, and ``comparator_step`` shows the same requests at
+   the default step and at a 10 ns cap at every corner. A regenerative output was
+   designed and is not fitted, for the reason below.
+
+Schmitt trigger outputs
+   Each comparator drain was given a Schmitt trigger, and ``on`` and ``off`` then
+   spent a few nanoseconds between 20 and 80 % of vdda. Thresholds, mismatch,
+   ``late_ack`` and the tile passed at every corner, and power-down current at
+   ff_hot fell from 632 nA to 520 nA. In the ``steps`` bench at ff_hot and 2 nA,
+   though, one of the four identical pixels gave an OFF request and the other three
+   none for 5 ms. The few fC on a trigger's internal node lie below ngspice's charge
+   tolerance of 1e-14 C. With ``chgtol`` at 1e-17 that case passed, but at tt and
+   200 nA the run stopped at 8.6 us with "timestep too small" on the photodiode
+   node, and with 1e-16 the same stop came back and tt at 2 nA lost a request. The
+   plain outputs and the default tolerance are kept, and the regenerative output
+   stays on the pending list.
+
+Too much hysteresis
+   In that design, Schmitt feedback devices of minimum length gave about 0.4 V of
+   hysteresis at the drain node, which moved the trip point up and added to the
+   delay. 4 um feedback devices on the ON side and a 4 um nfet with a 0.5 um pfet on
+   the OFF side kept the hysteresis small at every corner.
+
+Wider OFF stage
+   In the Schmitt design, three OFF pfets on two sinks cut the OFF delay from 42 us to
+   31 us and centred the OFF threshold at 0.205, but the extra gate area on the amplifier output doubled
+   the error that charge sharing leaves at each reset, and cost tile events. The OFF
+   stage stays at one pfet and one sink. Its delay is part of every measured
+   threshold.
+
+Leakage at ff_hot
+   Minimum-length pfets that are off leak 2 to 21 nA each at ff_hot, active and in
+   power-down, which is most of the tile's power-down current there. 0.5 um output
+   pfets in the comparators removed about 110 nA in the Schmitt design. Long-channel
+   logic throughout the pixel is left for the power-down stretch row.
+
+Kick on the ON bias line
+   When an ON comparator drain falls at reset, its two sinks' gate capacitance pulls
+   ``von`` down by about 10 mV for about 1 us (8.7 to 10.8 mV over the corners in
+   ``comparator_step``), which lowers every other pixel's ON sink current by about a
+   quarter meanwhile. A dark pixel on the same lines gives no request at any corner.
+   A decoupling capacitor on ``von`` in the bias generator would reduce the kick and
+   is not fitted yet.

@@ -123,13 +123,19 @@ Review of the first cells
      - On a slow upward ramp the ON comparator output sat near mid-rail while the ON
        latch was half set, and the time step decided the polarity of the event.
      - event counts
-     - A regenerative comparator output, so the latches see clean levels.
-     - ``threshold`` and ``tile`` (no wrong-polarity request)
+     - The request latches hold a clean state and lock out the other polarity. A
+       regenerative comparator output was designed but is not fitted, because its
+       small internal nodes made the simulator lose requests, and it is listed in
+       ``signoff/pending``.
+     - ``comparator_step`` (rows ``step_independence`` and ``comparator_isolation``)
+       and ``tile`` (no wrong-polarity request)
    * - R2
      - ON tripped after 3.8 mV at the amplifier input and OFF after 9.8 mV, because
        the OFF sink ran at a quarter of its planned current.
      - threshold rows
      - Trip points set symmetric about the settled reset level by the mirror ratios.
+       The OFF request still comes about 38 us after its trip point at tt, above
+       the 20 us aimed for, and is listed in ``signoff/pending``.
      - ``threshold`` at every corner
    * - R3
      - With the biases off the amplifier output floated near 1.6 V and the

@@ -53,6 +53,7 @@ value is given with the corner where it occurs.
 | Request held through a 200 us acknowledge (own rows) | 1 request, none dropped or swapped | as required | every corner |
 | Refractory period (own row) | 10 to 20 us | 12.0 to 18.8 us | ss_cold |
 | Reset charge injection (own row) | within 0.01 | -0.0062 | ff_hot |
+| Requests at the default and a 10 ns time step (own rows) | equal, none from a dark pixel | equal, none | every corner |
 
 The pixel model, the sequencer's self-checking bench and reset test, the OpenROAD
 flow, the layout and the planted faults are not built yet. Every row that is not met
