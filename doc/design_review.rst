@@ -105,7 +105,8 @@ Review of the plan
      - false events after arming
      - The photodiode node's start-up overshoot is limited so that a 20 pA
        photoreceptor settles within the counted time.
-     - ``startup`` and ``wakeup`` at 20 pA
+     - ``startup`` and ``wakeup`` at 20 pA (rows ``startup_dim``,
+       ``wakeup_dim_quiet`` and ``wakeup_dim_events``)
 
 Review of the first cells
 -------------------------
