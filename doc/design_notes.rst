@@ -51,9 +51,9 @@ Photoreceptor
 
 Phase margin of the stand-in
    The first photoreceptor had a 1/2 um amplifier and a loop gain of about 85, which
-   gave a phase margin of 14.5 degrees between 20 and 60 nA, where the photodiode pole
-   meets the amplifier pole. A minimum-length amplifier brings the loop gain to about
-   20, still with only 23 degrees.
+   gave a phase margin of 14.5 degrees at tt between 20 and 60 nA, where the
+   photodiode pole meets the amplifier pole. A minimum-length amplifier brings the
+   loop gain to about 20, still with only 23 degrees.
 
 Loop gain of 3 to 5 not reachable
    A common-source stage with a current-source load has at least its intrinsic gain,
@@ -70,8 +70,16 @@ Miller capacitor alone
 
 Settling at 20 pA
    A 35 fF Miller capacitor, multiplied by the amplifier gain onto the photodiode
-   node, slowed the 20 pA start-up to 300 us. A 14 fF capacitor gives about 150 us at
-   tt.
+   node, slowed the 20 pA start-up to nearly 300 us. A 14 fF capacitor gives 99 us
+   at tt and 151 us at ss_cold in the last whole run.
+
+Start-up overshoot at 20 pA
+   With the stand-in photoreceptor the whole tile at tt gave 7 ON requests on the
+   20 pA pixel's rising ramp, the first two 12 us apart. On waking, the amplifier
+   output rose fast and drove the feedback transistor hard, so the photodiode node
+   overshot and could fall back only at Iph/Cpd. The 170 fF output capacitor now
+   slows that rise and the Miller capacitor couples its fall back into the node,
+   which keeps the overshoot near 11 mV at tt.
 
 Floating output in power-down
    The follower output floated in power-down because the follower and its sink are

@@ -362,14 +362,18 @@ BROKEN = {
 }
 
 
+def assert_refused(result, word):
+    # Fail with a message on stderr and print no figure
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert word in result.stderr
+
+
 @pytest.mark.parametrize("breakage", BROKEN.values(), ids=BROKEN.keys())
 def test_broken_input_fails(tmp_path, breakage):
     steps_run(tmp_path)
     breakage(tmp_path)
-    result, _ = run("steps", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "error" in result.stderr
+    assert_refused(run("steps", tmp_path)[0], "error")
 
 
 def test_tile_span_needs_two_numbers(tmp_path):
@@ -377,18 +381,13 @@ def test_tile_span_needs_two_numbers(tmp_path):
     path = tmp_path / "stimulus.txt"
     lines = [line.rsplit(" ", 1)[0] if line.startswith("rise2 ") else line for line in path.read_text().splitlines()]
     path.write_text("\n".join(lines) + "\n")
-    result, _ = run("tile", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "rise2" in result.stderr
+    assert_refused(run("tile", tmp_path)[0], "rise2")
 
 
 def test_wakeup_needs_raw_columns(tmp_path):
     wakeup_run(tmp_path)
     replace_in("waves.txt", "raw_off2", "raw_offx")(tmp_path)
-    result, _ = run("wakeup", tmp_path)
-    assert result.returncode != 0
-    assert "raw_off2" in result.stderr
+    assert_refused(run("wakeup", tmp_path)[0], "raw_off2")
 
 
 # Files written by ngspice itself
