@@ -75,9 +75,13 @@ let off_fall = (off0 ge half) * (off1 lt half)
 let ack_half = $&vddd / 2
 let ack_rise = (ack0 lt ack_half) * (ack1 ge ack_half)
 let ack_leaves = (ack0 lt 0.1 * $&vddd) * (ack1 ge 0.1 * $&vddd)
-let ack_fall = (ack0 ge ack_half) * (ack1 lt ack_half)
+* The acknowledge dips by about 20 mV as rstb falls during its rising edge, which
+* can cross the half rail, so its fall is taken at a tenth of the rail.
+let ack_low = 0.1 * $&vddd
+let ack_fall = (ack0 ge ack_low) * (ack1 lt ack_low)
 let ack_step = ack1 - ack0 + (ack1 eq ack0)
 let ack_time = t0 + span * (ack_half - ack0) / ack_step
+let ack_fall_time = t0 + span * (ack_low - ack0) / ack_step
 let rstb_rise = (rstb0 lt half) * (rstb1 ge half)
 let rstb_step = rstb1 - rstb0 + (rstb1 eq rstb0)
 let rstb_time = t0 + span * (half - rstb0) / rstb_step
@@ -121,7 +125,7 @@ while index < 3
   print request_drops
 
   * time the refractory period from ack falling to rstb rising
-  let released = vecmin(ack_time * ack_fall * inside + never * (1 - ack_fall * inside))
+  let released = vecmin(ack_fall_time * ack_fall * inside + never * (1 - ack_fall * inside))
   let later = inside * (t1 gt released)
   let reopened = vecmin(rstb_time * rstb_rise * later + never * (1 - rstb_rise * later))
   let refractory_us = 1e6 * (reopened - released)

@@ -8,6 +8,12 @@ bphoto pd vss i = exp(v(lnph))
 * dark current, 40 fA at 27 C doubling every 7 C
 bdark pd vss i = 40e-15 * pow(2, (temper - 27) / 7)
 
+* connection to the pixel
+* The diode lies beside the pixel core, and its wire to the pd pin is not drawn with
+* the pixel. Without this load ngspice stopped on the pd node at ss_cold as the sleep
+* clamp let go.
+cwire pd vss 5f
+
 * n-well junction, 20 x 20 um
 djunction vss pd nwell_junction area=400 pj=80
 

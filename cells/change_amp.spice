@@ -62,8 +62,4 @@ XMCA samp sleep vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 * is cut at its source meanwhile, so it does not conduct into the pull-down.
 XMS out sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire loads
-CWFG fg vss 2f
-CWOUT out vss 3f
-CWGATE gate vss 1f
 .ends change_amp

@@ -94,21 +94,4 @@ XDP1 req_on ronb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49
 XDN2 req_off roffb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XDP2 req_off roffb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84
 
-* wire loads
-CWRST rstb vss 2f
-CWRON req_on vss 5f
-CWROFF req_off vss 5f
-CWCLR clr vss 1f
-CWCLRB clrb vss 1f
-CWSM sm vss 0.5f
-CWRDY rdy vss 1f
-CWCLEAR clear vss 0.5f
-CWCLEARB clearb vss 1f
-CWLON lon_b vss 1f
-CWLOFF loff_b vss 1f
-CWON ron vss 0.5f
-CWOFF roff vss 0.5f
-CWNREF nref vss 1f
-CWONB ronb vss 0.5f
-CWOFFB roffb vss 0.5f
 .ends handshake

@@ -30,8 +30,4 @@ XMS1 pd sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 XMS2 feedback sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS3 out sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire loads
-CWPD pd vss 5f
-CWFEEDBACK feedback vss 3f
-CWOUT out vss 3f
 .ends photoreceptor

@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each note records a failure met while designing the tile, its cause and the fix.
-Figures come from schematic simulations with ``signoff sim`` at the corner named.
+Figures come from schematic simulations with ``signoff sim`` at the corner named,
+except in the layout sections, where they come from the extracted pixel or the
+block's own extraction, as each note says.
 
 Bias generator and supply
 -------------------------
@@ -214,3 +216,146 @@ Kick on the ON bias line
    quarter meanwhile. A dark pixel on the same lines gives no request at any corner.
    A decoupling capacitor on ``von`` in the bias generator would reduce the kick and
    is not fitted yet.
+
+Preamplifier and trigger outputs
+   Each comparator drain now drives a small preamplifier (an nfet against a 5 nA
+   pfet load on the ON side, a pfet against a 10 nA sink on the OFF side) that trips
+   a few hundred millivolts from the drain's rest level, and the preamplifier output
+   drives a Schmitt trigger. The hysteresis is referred to a node with far more gain
+   than the drain, so it no longer moves the threshold. MOS capacitors of about 8 fF
+   on each preamplifier output and 17 fF on each trigger stack node keep their charge
+   swings above ngspice's charge tolerance. ``on`` and ``off`` switch in about 5 ns,
+   and ``comparator_step`` gives the same requests at both steps at tt.
+
+Slow preamplifier recovery
+   With 0.65 nA preamplifier loads and 17 fF on their outputs, the ON preamplifier
+   took about 45 us to recover after the reset, longer than the refractory period.
+   The handshake then saw ``on`` still high and sent a second request, so ``steps``
+   at ff_hot gave 3 requests per step at 2 nA and 200 nA, and ``comparator_step`` at
+   tt gave 4 ON requests at the default step against 5 with the step capped. Loads of
+   about 5 nA (ON) and 10 nA (OFF) with 8 fF outputs recover in about 2 us at tt.
+
+OFF stage on the amplifier output
+   The OFF delay (slope of threshold against ramp rate, 0.5 and 2 per ms, at tt) was
+   25.4 us with the preamplifier and one 2/2 pfet. Three 2/2 pfets on two sinks
+   raised it to 28.4 us and the ON delay from 16.9 us to 22.0 us, because the gate
+   area slows the change amplifier output. A 4/1 pfet on three sinks gave 22.0 us with
+   the OFF threshold at 0.172. A stronger preamplifier sink (10 nA, 22.5 us) or a
+   wider preamplifier pfet (1/0.5, 23.2 us) did not help, because most of the time is
+   spent while the drain leaves vdda, where the input pfet has little drain voltage
+   and little gain. A 2/0.75 pfet on three sinks gave 20.0 us (OFF 0.203 at tt), but
+   the short pfet does not track the amplifier's 2/2 pfets. The OFF threshold rose to
+   0.208 at ff_hot, and in ``steps`` at ff_hot the 20 pA pixels gave no request on the
+   down step. The OFF pfet is now 3/2 on one sink, 0.176 at tt and 0.169 at ff_hot,
+   and its delay of 27 us remains open.
+
+Drawn pixel in the tile
+-----------------------
+
+Photodiode node without its wire load
+   With the estimated wire loads taken out of the pixel schematic, ngspice stopped
+   with "timestep too small" on the pd node at ss_cold and 2 nA, about 25 us after
+   enable, as the sleep clamp let go (``steps`` and ``tile``). The wire from the
+   photodiode to the pixel's pd pin is not drawn with the pixel, so its 5 fF now
+   sits in the photodiode bench model, and both benches run.
+
+Acknowledge glitch in the refractory measurement
+   With the extracted pixel, ``late_ack`` printed a refractory period of 218 us and
+   an injection of 0.33 at ff_hot. As rstb fell, its coupling pulled the acknowledge
+   down by about 20 mV on its rising edge, right at the half rail, and the bench took
+   that as the acknowledge falling. The fall is now taken at a tenth of the rail, and
+   the pixel's bus keeps rstb and ack apart with hold between them.
+
+Bias lines beside logic lines
+   In the first pixel bus the OFF request line ran beside the ON bias line (6.3 fF)
+   and the acknowledge beside the refractory bias line (2.3 fF). The bus now holds
+   the bias lines together, the supplies next, and the logic lines beyond them, and
+   the channel to the comparators is ordered the same way.
+
+Longer refractory period with the drawn rstb
+   The drawn rstb carries about 17 fF of wiring against 2 fF in the schematic, so
+   the refractory period grew from 11.0 to 17.5 us over the corners to 18.7 to 29.4
+   us (``late_ack``, extracted pixel). Three OFF units in place of two in the
+   refractory bias branch raise the starving current to about 1.95 nA and give 13.7
+   to 19.7 us.
+
+Change amplifier layout
+-----------------------
+
+Capacitor array size
+   The kit's 4 x 4 um MIM unit carries a 1.66 um bottom-plate contact strip on one
+   side, and a capm must keep 1.34 um from met3 it does not sit on (capm.11). Units on
+   different bottom plates therefore need a 7.0 um pitch along the strip and 5.54 um
+   across it, and a full ring of dummies around the 21 units would take about
+   43 x 33 um. The array is the 5 x 5 plan with dummies in the four corners, 33.9 x
+   26.6 um, and the fg via stack sits 1.39 um above the top row, which makes the block
+   33.86 x 28.2 um.
+
+Well notch in the pfet row
+   The first drawing had a 0.47 um gap between the wells of XMR and XMCA above the
+   common well strip, which broke the 1.27 um well spacing (nwell.2a). The strip is
+   now raised to the top of both wells between them.
+
+Via1 ends
+   Stubs and risers that stopped at the via1 edge failed the 0.03 um met2 overlap in
+   one direction (met2.5) at 280 places. Every met2 wire now runs 0.03 um past its end
+   vias.
+
+Reset drive under the C1 bottom plates
+   In the first drawing, the extracted pixel's thresholds at tt were ON 0.154 and OFF
+   0.250, and ON was 0.118 at ff_hot, against 0.197 and 0.173 on the schematic. The
+   rstbb and gate tracks ran in met2 right under the met3 bottom plates of C1. They
+   coupled 2.69 fF and 1.42 fF to pout, and the kick when the reset switch opened
+   reached the output twenty times larger, as a 28 mV drop within 50 us. rstb, rstbb and
+   gate are now routed in met1 with met2 shields over them. The shields are on vss, except
+   over the rstb riser left of the sleep riser, where vdda is used. Where the drive
+   crosses a rail, the rail is cut and bridged in met2 over the crossing. The gate riser
+   passes under the top rstbb track in li. The extracted couplings to pout are now
+   0.11 fF from gate and 0.11 fF from rstbb, and to fg they are 0.09 fF and 0.04 fF. The
+   thresholds are ON 0.199 and OFF 0.204 at tt, 0.217 and 0.214 at ss_cold, and 0.166
+   and 0.209 at ff_hot.
+
+Handshake layout
+----------------
+
+Gate contacts too near the p diffusion
+   The first handshake layout put each gate contact 0.23 um from the diffusion edge,
+   which broke licon.9 (0.235 um with the p implant) on every pfet. The contacts now
+   sit 0.245 um from the edge, and the first track of each channel moved out to
+   0.8 um from the row.
+
+Well notches at the kit's pfets
+   The kit's pfet cells draw their own n-well 0.31 um past the diffusion, 0.01 um
+   beyond the shared well of the first layout, and left 14 nwell.2a notches. The
+   shared well now reaches 0.4 um past the row edges.
+
+Facing stubs of one net
+   Where a gate and a drain of one net land on the same track from opposite rows,
+   0.33 um apart, their met1 stubs were 0.07 um apart and both DRC decks flagged
+   them. Landings of one net closer than 0.6 um are now bridged on met1.
+
+Long rstb wire
+   In the first placement the rstb track ran 12.4 um and extracted 5.9 fF of wiring,
+   against 2 fF in the schematic. The ready inverter's pfet now sits beside the
+   timing capacitor, which brings the track to 6.2 um and 4.6 fF. The extra 2.6 fF
+   lengthens the refractory period, so ss_cold must be rechecked with the drawn pixel.
+
+Comparators layout
+------------------
+
+Pin vias at the bottom edge
+   The met1 feeds of the five bottom-edge pins first stopped at the lower edge of
+   their via1, which broke the 0.03 um met1 overlap in one direction (via.5a) at
+   20 places. Each feed now starts 0.03 um below its via.
+
+Feed landing on a foreign track
+   The planner reserved track space for a feed only in the lowest and highest
+   channel of its net. The xon feed runs from channel A to channel C and also lands
+   in channel B, where its via fell on the von track and LVS found xon and von
+   shorted. A feed now claims its track span in every channel that it lands in.
+
+Width over the block budget
+   The block is 21.84 x 25.49 um against about 16 x 28 um. The 18 nfets alone need
+   47.9 um of row length, about 16 um in each of three rows, and the eight met1
+   feeds to the right of the rows take another 3.7 um. A fourth channel would
+   shorten the rows to about 12 um but needs more feeds and about 3 um more height.

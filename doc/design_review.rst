@@ -124,24 +124,28 @@ Review of the first cells
      - On a slow upward ramp the ON comparator output sat near mid-rail while the ON
        latch was half set, and the time step decided the polarity of the event.
      - event counts
-     - The request latches hold a clean state and lock out the other polarity. A
-       regenerative comparator output was designed but is not fitted, because its
-       small internal nodes made the simulator lose requests, and it is listed in
-       ``signoff/pending``.
-     - ``comparator_step`` (rows ``step_independence`` and ``comparator_isolation``)
-       and ``tile`` (no wrong-polarity request)
+     - Each comparator drain drives a small preamplifier that trips a few hundred
+       millivolts from the drain's rest level, followed by a Schmitt trigger, so
+       ``on`` and ``off`` switch in about 5 ns. MOS capacitors on the internal nodes
+       keep their charge swings above the simulator's charge tolerance.
+     - ``comparator_step`` at every corner (rows ``step_independence`` and
+       ``comparator_isolation``) and ``tile`` (no wrong-polarity request)
    * - R2
      - ON tripped after 3.8 mV at the amplifier input and OFF after 9.8 mV, because
        the OFF sink ran at a quarter of its planned current.
      - threshold rows
-     - Trip points set symmetric about the settled reset level by the mirror ratios.
-       The OFF request still comes about 38 us after its trip point at tt, above
-       the 20 us aimed for, and is listed in ``signoff/pending``.
-     - ``threshold`` at every corner
+     - Trip points set about the settled reset level by the mirror ratios and the
+       comparator widths (schematic: ON 0.174 to 0.211, OFF 0.169 to 0.186 over the
+       corners). The OFF request still comes about 27 us after its trip point at tt,
+       above the 20 us aimed for, after the attempts in the design notes, and is
+       listed in ``signoff/pending``.
+     - ``threshold`` at every corner, and at a ramp of 2 per ms for the delay
    * - R3
      - With the biases off the amplifier output floated near 1.6 V and the
        comparator pfets conducted into their drain clamps, 141 nA at ff_hot.
      - power-down row
-     - The change amplifier output is pulled to vdda in power-down, so the
-       comparator pfets are off.
-     - ``supply`` at every corner
+     - In power-down the change amplifier output is pulled to vss, each comparator
+       input pfet is cut at its source, and the comparator drains are clamped low,
+       so no pfet conducts into a clamp. The remaining power-down current at ff_hot
+       is subthreshold leakage of minimum-length logic (stretch row, listed).
+     - ``supply`` at every corner (``powerdown_na``)

@@ -1,0 +1,128 @@
+Crossings
+=========
+
+The locked corners pair slow devices with the low supply and cold, and fast devices
+with the high supply and heat, with resistance and capacitance moving the same way
+as the transistors. ``make crossings`` runs the shortest bench of each block at the
+four crossings of those ranges, from ``crossings/crossings.toml``, which includes the
+tile's configuration and adds the four corners below. It runs outside CI, and every
+run made is recorded here, failures too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdda, vddd
+     - Temperature
+     - Resistance and capacitance
+   * - ff_hot_low
+     - ff
+     - 1.62 V
+     - 70 C
+     - low
+   * - ss_cold_high
+     - ss
+     - 1.98 V
+     - 0 C
+     - high
+   * - ff_rc_high
+     - ff
+     - 1.98 V
+     - 70 C
+     - high
+   * - ss_rc_low
+     - ss
+     - 1.62 V
+     - 0 C
+     - low
+
+The benches are ``pr_loop`` (photoreceptor), ``ca_loop`` (change amplifier),
+``threshold`` (comparators, through the whole pixel), ``late_ack`` (handshake),
+``supply`` (bias generator and power) and ``wakeup`` (sequencer and tile, at 200 pA
+and 20 pA). Each row of the tile's configuration that these benches print is judged
+at every crossing, the ones that the specification states at one corner too.
+
+Run 1: schematic, plain comparators
+-----------------------------------
+
+Schematic pixel with its estimated wire loads and the first comparators (long-channel
+inverter outputs, before the regenerated outputs of review finding R1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_cold_high
+     - ff_rc_high
+     - ss_rc_low
+   * - ON threshold (0.16 to 0.24)
+     - 0.181
+     - 0.206
+     - 0.180
+     - 0.211
+   * - OFF threshold (0.16 to 0.24)
+     - 0.175
+     - 0.198
+     - 0.181
+     - 0.191
+   * - Photoreceptor phase margin, worst (at least 45 deg)
+     - 54.7
+     - 55.9
+     - 58.8
+     - 51.3
+   * - Photoreceptor loop gain
+     - 12.2 to 16.7
+     - 25.9 to 31.4
+     - 12.2 to 16.7
+     - 25.6 to 31.0
+   * - Change amplifier phase margin (at least 45 deg)
+     - 90.6
+     - 90.0
+     - 90.2
+     - 90.4
+   * - Wake-up, enable to armed (at most 300 us)
+     - 213.5
+     - 213.5
+     - 213.5
+     - 213.5
+   * - Wake-up latency at 200 pA and 20 pA (at most 1 ms)
+     - 0.022, 0.064
+     - 0.026, 0.060
+     - 0.025, 0.081
+     - 0.032, 0.056
+   * - Wake-up requests before and after the step (0 and 1)
+     - 0 and 1
+     - 0 and 1
+     - 0 and 1
+     - 0 and 1
+   * - Refractory period (10 to 20 us)
+     - 10.9 to 11.5
+     - 17.0
+     - 11.7 to 12.8
+     - 18.8
+   * - Request held through a late acknowledge
+     - as required
+     - as required
+     - as required
+     - as required
+   * - Reset charge injection (within 0.01)
+     - -0.0027
+     - -0.0017
+     - -0.0045
+     - -0.0008
+   * - Active power (at most 1.7 uW)
+     - 0.81 uW
+     - 0.45 uW
+     - 1.58 uW
+     - 0.24 uW
+   * - Power-down current (stretch, at most 5 nA)
+     - 328 nA, missed
+     - 0.30 nA
+     - 631 nA, missed
+     - 0.05 nA
+
+Every binding row held at every crossing. The stretch power-down row was missed at
+both fast and hot crossings, as at ff_hot, from subthreshold leakage. Active power is
+the specification's at typical only; at ff_rc_high it comes within 7 % of the limit.

@@ -1,0 +1,260 @@
+# Handshake block layout
+
+# Device rows and channel tracks
+# Rows: A_N and A_P face channel A, B_P and B_N face channel B. Each entry is
+# name, model, w, l, row, gate centre x, left net, gate net, right net.
+# Track 0 of a channel lies next to its upper row. Regenerate both tables with
+# layout/plan_handshake.py after a change of row order.
+set handshake_devices {
+    {XMS1 nfet_01v8 0.42 0.15 A_N 1.510 rstb clr vss}
+    {XMR2 nfet_01v8 0.42 1 A_N 2.975 rdyb rstb vss}
+    {XMC3 nfet_01v8 0.42 0.15 A_N 4.900 clrb ack vss}
+    {XMC4 nfet_01v8 0.42 0.15 A_N 6.400 clrb hold vss}
+    {XMC6 nfet_01v8 0.42 0.15 A_N 7.900 clr clrb vss}
+    {XMR4 nfet_01v8 0.42 0.15 A_N 9.400 rdy rdyb vss}
+    {XMR6 nfet_01v8 0.42 0.15 A_N 10.900 clear rdy vss}
+    {XMR8 nfet_01v8 0.42 0.15 A_N 12.400 clearb clear vss}
+    {XNB3 nfet_01v8 0.42 0.15 A_N 13.900 nref hold vss}
+    {XNB2 nfet_01v8 1 4 A_N 16.865 nref nref vss}
+    {XFK4 nfet_01v8 1 4 A_N 21.755 loff_j nref vss}
+    {XDN1 nfet_01v8 0.84 0.15 A_N 25.180 req_on ronb vss}
+    {XDN2 nfet_01v8 0.84 0.15 A_N 26.680 req_off roffb vss}
+    {XMS4 pfet_01v8 1 2 A_P 1.975 vdda rstb vdda}
+    {XMR1 pfet_01v8 0.42 1 A_P 4.365 rdyb rstb vdda}
+    {XMS2 pfet_01v8 0.42 0.15 A_P 6.290 rstb clr sm}
+    {XMS5 pfet_01v8 0.42 0.15 A_P 7.790 sm clrb vdda}
+    {XMS3 pfet_01v8 1 4 A_P 10.755 sm vrefr vdda}
+    {XMC1 pfet_01v8 0.84 0.15 A_P 14.180 clrb_m ack vdda}
+    {XMC2 pfet_01v8 0.84 0.15 A_P 15.680 clrb hold clrb_m}
+    {XMC5 pfet_01v8 0.84 0.15 A_P 17.180 clr clrb vdda}
+    {XMR3 pfet_01v8 0.42 0.15 A_P 18.680 rdy rdyb vdda}
+    {XMR5 pfet_01v8 0.42 0.15 A_P 20.180 clear rdy vdda}
+    {XMR7 pfet_01v8 0.42 0.15 A_P 21.680 clearb clear vdda}
+    {XNB1 pfet_01v8 1 4 A_P 24.645 nref vrefr vdda}
+    {XDP1 pfet_01v8 1.68 0.15 A_P 28.070 req_on ronb vdda}
+    {XDP2 pfet_01v8 1.68 0.15 A_P 29.570 req_off roffb vdda}
+    {XLC2 pfet_01v8 1 2 B_P 1.975 vdda lon_b vdda}
+    {XLP1 pfet_01v8 0.42 1 B_P 4.365 lon_b clearb vdda}
+    {XLK1 pfet_01v8 1 4 B_P 7.755 lon_k vrefr vdda}
+    {XLK2 pfet_01v8 0.42 1 B_P 11.145 lon_b ron lon_k}
+    {XLP4 pfet_01v8 0.42 0.15 B_P 13.070 ron lon_b vdda}
+    {XLP5 pfet_01v8 0.42 0.15 B_P 14.570 ronb ron vdda}
+    {XFP1 pfet_01v8 0.42 1 B_P 16.035 loff_b clearb vdda}
+    {XFK1 pfet_01v8 1 4 B_P 19.425 loff_k vrefr vdda}
+    {XFK2 pfet_01v8 0.42 1 B_P 22.815 loff_b roff loff_k}
+    {XFC2 pfet_01v8 1 2 B_P 25.205 vdda loff_b vdda}
+    {XFP4 pfet_01v8 0.42 0.15 B_P 27.630 roff loff_b vdda}
+    {XFP5 pfet_01v8 0.42 0.15 B_P 29.130 roffb roff vdda}
+    {XLC1 nfet_01v8 1 2 B_N 1.975 vss lon_b vss}
+    {XLN1 nfet_01v8 0.42 0.15 B_N 4.400 lon_b on lon_1}
+    {XLN2 nfet_01v8 0.42 0.15 B_N 5.900 lon_1 loff_b lon_2}
+    {XLN3 nfet_01v8 0.42 0.15 B_N 7.400 lon_2 rdy vss}
+    {XLK3 nfet_01v8 0.42 1 B_N 8.865 lon_b ron lon_j}
+    {XLK4 nfet_01v8 1 4 B_N 12.255 lon_j nref vss}
+    {XLN4 nfet_01v8 0.42 0.15 B_N 15.680 ron lon_b vss}
+    {XLN5 nfet_01v8 0.42 0.15 B_N 17.180 ronb ron vss}
+    {XFC1 nfet_01v8 1 2 B_N 19.145 vss loff_b vss}
+    {XFN1 nfet_01v8 0.42 0.15 B_N 21.570 loff_b off loff_1}
+    {XFN2 nfet_01v8 0.42 0.15 B_N 23.070 loff_1 lon_b loff_2}
+    {XFN3 nfet_01v8 0.42 0.15 B_N 24.570 loff_2 rdy vss}
+    {XFK3 nfet_01v8 0.42 1 B_N 26.035 loff_b roff loff_j}
+    {XFN4 nfet_01v8 0.42 0.15 B_N 27.960 roff loff_b vss}
+    {XFN5 nfet_01v8 0.42 0.15 B_N 29.460 roffb roff vss}
+}
+set handshake_tracks {
+    {A rstb 0 0.000 6.230}
+    {A rdy 0 9.020 32.190}
+    {A ack 1 0.000 13.660}
+    {A roffb 1 25.840 32.670}
+    {A vrefr 2 0.000 33.630}
+    {A clear 3 10.520 21.160}
+    {A ronb 3 24.340 33.150}
+    {A sm 3 6.350 8.770}
+    {A clr 4 0.670 17.120}
+    {A loff_j 4 19.450 31.230}
+    {A hold 5 0.000 15.160}
+    {A req_on 5 24.800 34.450}
+    {A rdyb 6 2.170 18.160}
+    {A req_off 6 26.300 34.450}
+    {A clrb 7 4.520 16.660}
+    {A clearb 8 12.020 30.750}
+    {A clrb_m 9 13.800 16.060}
+    {A nref 10 13.520 31.710}
+    {B off 0 0.000 21.050}
+    {B loff_1 0 21.630 23.010}
+    {B loff_j 0 26.520 31.230}
+    {B on 1 0.000 3.880}
+    {B lon_1 1 4.460 5.840}
+    {B rdy 1 6.560 32.190}
+    {B ron 2 8.705 16.660}
+    {B lon_2 2 5.960 7.340}
+    {B loff_2 2 23.130 24.510}
+    {B lon_j 3 9.350 10.270}
+    {B nref 3 12.095 31.710}
+    {B lon_b 4 1.815 22.550}
+    {B clearb 5 4.205 30.750}
+    {B loff_b 6 5.060 27.440}
+    {B lon_k 7 5.450 11.950}
+    {B ronb 7 14.190 33.150}
+    {B vrefr 8 7.595 33.630}
+    {B loff_k 9 17.120 23.620}
+    {B roff 10 22.655 28.940}
+    {B roffb 11 28.750 32.670}
+}
+set handshake_feeds {
+    {clearb 30.590}
+    {loff_j 31.070}
+    {nref 31.550}
+    {rdy 32.030}
+    {roffb 32.510}
+    {ronb 32.990}
+    {vrefr 33.470}
+}
+set handshake_width 34.450
+
+proc draw_handshake {} {
+    global handshake_devices handshake_tracks handshake_feeds handshake_width
+
+    load handshake
+    box values 0 0 0 0
+
+    # Row extents
+    foreach row {A_N A_P B_P B_N} {
+        set widest($row) 0
+        set length($row) 0
+    }
+    foreach device $handshake_devices {
+        lassign $device name model w l row x
+        set widest($row) [expr {max($widest($row), $w)}]
+        set length($row) [expr {max($length($row), $x + $l / 2 + 0.515)}]
+    }
+    set tracks(A) 0
+    set tracks(B) 0
+    foreach track $handshake_tracks {
+        lassign $track channel net index
+        set tracks($channel) [expr {max($tracks($channel), $index + 1)}]
+    }
+
+    # Row edges on the channel side, bottom to top
+    set vss_low 0.3
+    set edge(A_N) [expr {$vss_low + 0.635 + $widest(A_N)}]
+    set edge(A_P) [expr {$edge(A_N) + 1.6 + ($tracks(A) - 1) * 0.48}]
+    set vdda_y [expr {$edge(A_P) + $widest(A_P) + 0.635}]
+    set edge(B_P) [expr {$vdda_y + 0.635 + $widest(B_P)}]
+    set edge(B_N) [expr {$edge(B_P) + 1.6 + ($tracks(B) - 1) * 0.48}]
+    set vss_high [expr {$edge(B_N) + $widest(B_N) + 0.635}]
+    set height [expr {$vss_high + 0.3}]
+    set toward(A_N) 1
+    set toward(A_P) -1
+    set toward(B_P) 1
+    set toward(B_N) -1
+    set rail(A_N) $vss_low
+    set rail(A_P) $vdda_y
+    set rail(B_P) $vdda_y
+    set rail(B_N) $vss_high
+    set supply(A_N) vss
+    set supply(B_N) vss
+    set supply(A_P) vdda
+    set supply(B_P) vdda
+
+    # Track heights per net
+    foreach track $handshake_tracks {
+        lassign $track channel net index x0 x1
+        if {$channel eq "A"} {
+            set y [expr {$edge(A_P) - 0.8 - $index * 0.48}]
+        } else {
+            set y [expr {$edge(B_N) - 0.8 - $index * 0.48}]
+        }
+        set level($channel,$net) $y
+        rows_rect metal2 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+    }
+
+    # Place devices and their stubs
+    foreach device $handshake_devices {
+        lassign $device name model w l row x left gate right
+        set dir $toward($row)
+        set channel [string index $row 0]
+        set e $edge($row)
+        set y [expr {$e - $dir * $w / 2.0}]
+        if {$model eq "pfet_01v8"} {
+            set hx [expr {$l / 2.0 + 0.47}]
+            set hy [expr {$w / 2.0 + 0.31}]
+        } else {
+            set hx [expr {$l / 2.0 + 0.29}]
+            set hy [expr {$w / 2.0 + 0.13}]
+        }
+        box values [expr {$x - $hx}]um [expr {$y - $hy}]um [expr {$x - $hx}]um [expr {$y - $hy}]um
+        magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 m 1 \
+            guard 0 topc 0 botc 0 full_metal 1
+
+        # Gate contact beyond the channel-side edge
+        set sd [expr {$l / 2.0 + 0.145}]
+        lassign [rows_gate $x $e $dir $l] xg yc
+        set yt $level($channel,$gate)
+        rows_stub $xg [expr {$yc - $dir * 0.145}] [expr {$yt + $dir * 0.16}]
+        rows_via $xg $yt
+        lappend landing($channel,$gate) $xg
+
+        # Source and drain to the rail or the channel
+        foreach {net xs} [list $left [expr {$x - $sd}] $right [expr {$x + $sd}]] {
+            if {$net eq $supply($row)} {
+                rows_stub $xs $y $rail($row)
+            } else {
+                set yt $level($channel,$net)
+                rows_stub $xs $y [expr {$yt + $dir * 0.16}]
+                rows_via $xs $yt
+                lappend landing($channel,$net) $xs
+            }
+        }
+    }
+
+    # Bridge same-net landings from opposite rows
+    # Facing stubs of one net can land closer than the met1 spacing, and DRC
+    # flags the gap although both pieces are on the same net.
+    foreach key [array names landing] {
+        set xs [lsort -real $landing($key)]
+        set y $level($key)
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a > 0 && $b - $a < 0.6} {
+                rows_rect metal1 $a [expr {$y - 0.16}] $b [expr {$y + 0.16}]
+            }
+        }
+    }
+
+    # Feeds between the channels
+    foreach feed $handshake_feeds {
+        lassign $feed net x
+        rows_stub $x [expr {$level(A,$net) - 0.16}] [expr {$level(B,$net) + 0.16}]
+        rows_via $x $level(A,$net)
+        rows_via $x $level(B,$net)
+    }
+
+    # Wells and supply rails
+    set pend [expr {max($length(A_P), $length(B_P))}]
+    set nend [expr {max($length(A_N), $length(B_N))}]
+    rows_rect nwell 0.1 [expr {$edge(A_P) - 0.4}] [expr {$pend + 0.4}] [expr {$edge(B_P) + 0.4}]
+    rows_rail nsubdiff nsubdiffcont 0.3 $pend $vdda_y
+    rows_rail psubdiff psubdiffcont 0.3 $nend $vss_low
+    rows_rail psubdiff psubdiffcont 0.3 $nend $vss_high
+    set joint [expr {$handshake_width - 0.5}]
+    rows_rect metal1 0 [expr {$vdda_y - 0.17}] 0.3 [expr {$vdda_y + 0.17}]
+    rows_rect metal1 0 [expr {$vss_low - 0.17}] [expr {$joint + 0.17}] [expr {$vss_low + 0.17}]
+    rows_rect metal1 0 [expr {$vss_high - 0.17}] [expr {$joint + 0.17}] [expr {$vss_high + 0.17}]
+    rows_rect metal1 [expr {$joint - 0.17}] [expr {$vss_low - 0.17}] [expr {$joint + 0.17}] [expr {$vss_high + 0.17}]
+
+    # Pins at the block edge
+    rows_pin vdda metal1 0 [expr {$vdda_y - 0.17}] 0.3 [expr {$vdda_y + 0.17}]
+    rows_pin vss metal1 0 [expr {$vss_low - 0.17}] 0.3 [expr {$vss_low + 0.17}]
+    foreach track $handshake_tracks {
+        lassign $track channel net index x0 x1
+        if {$net ni {on off ack hold vrefr req_on req_off rstb}} continue
+        set y $level($channel,$net)
+        if {$x0 <= 0} {
+            rows_pin $net metal2 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
+        } elseif {$x1 >= $handshake_width - 0.01} {
+            rows_pin $net metal2 [expr {$x1 - 0.3}] [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+        }
+    }
+    select clear
+    box values 0 0 0 0
+}

@@ -1,0 +1,132 @@
+# Photoreceptor layout
+
+# Devices: name, generator, w, l, nf, source, drain, gate, half width, tap strip
+# offset from centre, tap strip top, body
+# The generator draws the device centred on its cell with the gate contact below and
+# a tap ring whose left side carries a metal1 strip.
+set photoreceptor_devices {
+    xml  pfet 1    4    2  vdda     feedback vpr      5.125 4.86  1.13  vdda
+    xmfb nfet 4    1    1  pd       vdda     feedback 1.425 1.215 2.605 vss
+    xma  nfet 1    0.15 1  vss      feedback pd       1.0   0.79  1.105 vss
+    xmsf nfet 1    1    1  out      vdda     feedback 1.425 1.215 1.105 vss
+    xmsk nfet 1    4    1  vss      out      vsf      2.925 2.715 1.105 vss
+    xms1 nfet 0.42 1    1  vss      pd       sleep    1.425 1.215 0.815 vss
+    xms2 nfet 0.42 0.15 1  vss      feedback sleep    1.0   0.79  0.815 vss
+    xms3 nfet 0.42 0.15 1  vss      out      sleep    1.0   0.79  0.815 vss
+}
+
+# Routing tracks in metal2: above the row for sources, drains and taps, below for gates
+array set photoreceptor_top {vdda 3.4 vss 4.0 pd 4.6 out 5.2 feedback 5.8}
+array set photoreceptor_bottom {feedback -3.4 pd -4.0 vpr -4.6 vsf -5.2 sleep -5.8}
+set photoreceptor_right 35.6
+
+# Paint a rectangle in um
+proc photoreceptor_rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Place a generated device with its centre at x, y
+proc photoreceptor_device {name type params x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+# Join a metal1 point to a metal2 track with a vertical wire and a via
+proc photoreceptor_drop {x y track} {
+    set half 0.115
+    if {$track > $y} {
+        photoreceptor_rect metal1 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$track + 0.2}]
+    } else {
+        photoreceptor_rect metal1 [expr {$x - $half}] [expr {$track - 0.2}] [expr {$x + $half}] $y
+    }
+    photoreceptor_via $x $track
+}
+
+# Via from metal1 to metal2, with metal1 beyond it vertically
+proc photoreceptor_via {x y} {
+    photoreceptor_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    photoreceptor_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Via from metal2 to metal3
+proc photoreceptor_via2 {x y} {
+    photoreceptor_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Metal4 from a top plate up to a metal2 track, through a metal3 island
+proc photoreceptor_rise {x y track} {
+    photoreceptor_rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$track + 0.25}]
+    photoreceptor_rect metal3 [expr {$x - 0.25}] [expr {$track - 0.25}] [expr {$x + 0.25}] [expr {$track + 0.25}]
+    photoreceptor_rect via3 [expr {$x - 0.16}] [expr {$track - 0.16}] [expr {$x + 0.16}] [expr {$track + 0.16}]
+    photoreceptor_via2 $x $track
+}
+
+proc draw_photoreceptor {} {
+    global photoreceptor_devices photoreceptor_top photoreceptor_bottom photoreceptor_right
+    load photoreceptor
+    set right $photoreceptor_right
+
+    # tracks
+    foreach {net y} [array get photoreceptor_top] {
+        photoreceptor_rect metal2 0 [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    }
+    foreach {net y} [array get photoreceptor_bottom] {
+        photoreceptor_rect metal2 0 [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    }
+
+    # transistors and their connections
+    set edge 0.0
+    foreach {name type w l nf source drain gate halfw tapx taptop body} $photoreceptor_devices {
+        set x [expr {$edge + $halfw}]
+        set edge [expr {$x + $halfw + ($type eq "pfet" ? 1.0 : 0.4)}]
+        photoreceptor_device $name ${type}_01v8 [list w $w l $l nf $nf guard 1 topc 0 botc 1 viagl 100] $x 0
+        set top [expr {$w / 2.0 + 0.155}]
+        set pad [expr {-($w / 2.0 + ($type eq "pfet" ? 0.255 : 0.235))}]
+        if {$nf == 1} {
+            set offset [expr {$l / 2.0 + 0.145}]
+            photoreceptor_drop [expr {$x - $offset}] $top $photoreceptor_top($source)
+            photoreceptor_drop [expr {$x + $offset}] $top $photoreceptor_top($drain)
+        } else {
+            set offset [expr {$l + 0.29}]
+            photoreceptor_drop [expr {$x - $offset}] $top $photoreceptor_top($source)
+            photoreceptor_drop [expr {$x + $offset}] $top $photoreceptor_top($source)
+            photoreceptor_drop $x $top $photoreceptor_top($drain)
+            photoreceptor_rect metal1 [expr {$x - 0.2}] [expr {$pad}] [expr {$x + 0.2}] [expr {$pad + 0.23}]
+        }
+        photoreceptor_drop $x [expr {$pad + 0.1}] $photoreceptor_bottom($gate)
+        photoreceptor_drop [expr {$x - $tapx}] $taptop $photoreceptor_top($body)
+    }
+
+    # compensation capacitors over the row, top plates on feedback
+    # Each top plate leaves its capacitor in metal4 and drops to the feedback track
+    # through a metal3 island at least 1.34 um from the capm layer.
+    photoreceptor_device xco cap_mim_m3_1 {w 9 l 9} 6.0 -0.4
+    photoreceptor_via2 [expr {6.0 + 4.04}] $photoreceptor_top(vss)
+    photoreceptor_rise 6.0 3.8 $photoreceptor_top(feedback)
+    photoreceptor_device xcm cap_mim_m3_1 {w 2.5 l 2.5} 15.0 -3.0
+    photoreceptor_via2 [expr {15.0 + 0.79}] $photoreceptor_bottom(pd)
+    photoreceptor_rise 14.3 -2.2 $photoreceptor_top(feedback)
+
+    # feedback and photodiode tracks joined at the right end
+    photoreceptor_drop 34.4 $photoreceptor_top(feedback) $photoreceptor_bottom(feedback)
+    photoreceptor_via 34.4 $photoreceptor_top(feedback)
+    photoreceptor_drop 35.0 $photoreceptor_top(pd) $photoreceptor_bottom(pd)
+    photoreceptor_via 35.0 $photoreceptor_top(pd)
+
+    # pins at the left edge
+    foreach {net y} [list vdda $photoreceptor_top(vdda) vss $photoreceptor_top(vss) \
+            pd $photoreceptor_top(pd) out $photoreceptor_top(out) vpr $photoreceptor_bottom(vpr) \
+            vsf $photoreceptor_bottom(vsf) sleep $photoreceptor_bottom(sleep)] {
+        box 0um [expr {$y - 0.15}]um 0.3um [expr {$y + 0.15}]um
+        label $net FreeSans 0.1 0 0 0 c metal2
+        port make
+    }
+    select clear
+}

@@ -24,47 +24,54 @@ photoreceptors settle, arms the pixels and clamps the requests in power-down.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads,
-no layout yet), from one run of `signoff run signoff/lervia.toml` at the corners tt
-(1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). The worst
-value is given with the corner where it occurs.
+Every figure below comes from one run of `make check` (`signoff run
+signoff/lervia.toml`) with the pixel drawn and extracted (capacitance only) and the
+bias generator and sequencer as schematic and RTL, at the corners tt (1.80 V, 27 C),
+ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). Because the bias generator
+is not drawn, `signoff` labels these figures "schematic". The worst value is given
+with the corner where it occurs.
 
 | Row | Limit | Worst | Corner |
 | --- | --- | --- | --- |
-| ON threshold | 0.16 to 0.24 | 0.177 (range 0.177 to 0.212) | ff_hot |
-| OFF threshold | 0.16 to 0.24 | 0.183 (range 0.183 to 0.192) | ff_hot |
-| ON threshold sigma, 30 samples | at most 0.035 | 0.0114 | tt |
-| OFF threshold sigma, 30 samples | at most 0.035 | 0.0126 | tt |
-| Step of 1.32, latency at 20 pA, 2 nA, 200 nA | at most 3 ms | 0.145 ms | ff_hot, 20 pA |
-| Step of 1.32, requests in 5 ms | exactly 1 | 1 | every corner |
+| ON threshold | 0.16 to 0.24 | 0.167 (range 0.167 to 0.217) | ff_hot |
+| OFF threshold | 0.16 to 0.24 | 0.215 (range 0.204 to 0.215) | ss_cold |
+| ON threshold sigma, 30 samples | at most 0.035 | 0.0098 | tt |
+| OFF threshold sigma, 30 samples | at most 0.035 | 0.0120 | tt |
+| Step of 1.32, latency and requests at 20 pA, 2 nA, 200 nA | at most 3 ms, exactly 1 | not measured, the run at ss_cold and 2 nA stopped | ss_cold |
 | Photoreceptor linearity | at most 5 % | 2.67 % | ff_hot |
-| Photoreceptor phase margin, quarter decades | at least 45 deg | 54.6 deg | ff_hot |
-| Photoreceptor start-up at 200 pA | at most 300 us | 95.3 us | ff_hot |
-| Change amplifier phase margin | at least 45 deg | 90.0 deg | ss_cold |
-| Wake-up, enable to armed at 200 pA | at most 300 us | 213.5 us | ss_cold |
+| Photoreceptor phase margin, quarter decades | at least 45 deg | 56.7 deg | tt |
+| Photoreceptor start-up at 200 pA | at most 300 us | 117 us | ff_hot |
+| Change amplifier phase margin | at least 45 deg | 92.4 deg | ss_cold |
+| Wake-up, enable to armed at 200 pA | at most 300 us | 213.5 us | every corner |
 | Wake-up, requests before the step | 0 | 0 | every corner |
-| Wake-up, step latency | at most 1 ms | 0.037 ms | ss_cold |
-| Wake-up, requests after the step | exactly 1 | 1 | every corner |
-| Active power at 200 pA | at most 1.7 uW | 0.416 uW | tt |
-| Power-down current (stretch) | at most 5 nA | 632 nA, missed | ff_hot |
-| Whole tile, requests per ramp of 1.0 | 4 to 6 | 4 (range 4 to 6) | every corner |
-| Start-up at 20 pA (own row) | at most 180 us | 151 us | ss_cold |
-| Wake-up at 20 pA, requests before and after the step (own rows) | 0 and 1 | 0 and 1 | every corner |
+| Wake-up, step latency | at most 1 ms | missed, one pixel gives no request | ss_cold |
+| Wake-up, requests after the step | exactly 1 | 0, missed | ss_cold |
+| Active power at 200 pA | at most 1.7 uW | 0.425 uW | tt |
+| Power-down current (stretch) | at most 5 nA | 549 nA, missed | ff_hot |
+| Whole tile at typical, requests per ramp of 1.0 | 4 to 6 | 4 (range 4 to 5) | tt |
+| Whole tile, requests per ramp of 1.0 | 4 to 6 | not measured, the run stopped | ss_cold |
+| Start-up at 20 pA (own row) | at most 180 us | 257 us, missed | ff_hot |
+| Wake-up at 20 pA, requests before and after the step (own rows) | 0 and 1 | 0 and 0, missed | ss_cold |
 | Request held through a 200 us acknowledge (own rows) | 1 request, none dropped or swapped | as required | every corner |
-| Refractory period (own row) | 10 to 20 us | 12.0 to 18.8 us | ss_cold |
-| Reset charge injection (own row) | within 0.01 | -0.0062 | ff_hot |
+| Refractory period (own row) | 10 to 20 us | 29.4 us, missed (range 18.7 to 29.4) | ss_cold |
+| Reset charge injection (own row) | within 0.01 | -0.023, missed | ff_hot |
 | Requests at the default and a 10 ns time step (own rows) | equal, none from a dark pixel | equal, none | every corner |
 
-The pixel model, the sequencer's self-checking bench and reset test, the OpenROAD
-flow, the layout and the planted faults are not built yet. Every row that is not met
-and every part not yet built is listed with its reason in `signoff/pending`, which
-`.ci/run` prints.
+The drawn pixel alone (`signoff run signoff/pixel.toml`) passes DRC and LVS and its
+ON threshold row. The pixel model, the sequencer's self-checking bench and reset
+test and the OpenROAD flow are not built yet. Every row that is not met and every
+part not yet built is listed with its reason in `signoff/pending`, which `.ci/run`
+prints.
 
 ## Use
 
 Run the whole tile with the sequencer at typical:
 
     make tile
+
+Draw the pixel into `build/layout/pixel.gds` with Magic:
+
+    make layout
 
 Run the measurement tests and the whole sign-off, as CI does:
 
@@ -81,6 +88,9 @@ Run the measurement tests and the whole sign-off, as CI does:
 | Icarus Verilog | the sequencer in co-simulation (`make` compiles it) |
 | SKY130 PDK under `PDK_ROOT` | device models and `sky130_fd_sc_hd` |
 | Python 3 with numpy and pytest | event measurements and their tests |
+| Magic | draws the pixel from `layout/pixel.tcl` with the kit's device generators |
+| Netgen | LVS of the drawn pixel, run by `signoff` |
+| KLayout (Python module) | the layout picture in `doc/` |
 | `signoff` | the project's sign-off command |
 
 `signoff run` judges every row of `signoff/lervia.limits.toml` at every corner and
@@ -94,6 +104,8 @@ everything that failed is on the pending list.
 | `cells/` | one subcircuit a file: photoreceptor, change amplifier, comparators, handshake, pixel, bias generator, tile |
 | `benches/` | ngspice decks, the photodiode model, the bench reference, receiver and whole-tile rig |
 | `rtl/`, `tb/` | the wake-up sequencer and its reset test |
-| `measure/`, `tests/` | event measurements and their tests |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `measure/`, `tests/` | event measurements and their tests; `tests/faults/` holds the planted faults |
+| `layout/` | the pixel's Magic scripts, one a block, and the planners that wrote two of their tables |
+| `crossings/` | the configuration for `make crossings`, outside CI |
+| `signoff/` | the configurations of the tile and of the drawn pixel, and the pending list |
+| `doc/` | design review, design notes, crossing runs and the layout picture with its script |
