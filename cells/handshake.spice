@@ -12,11 +12,11 @@ XMC6 clr clrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * the clear closes the reset switch at once; the release waits for vrefr's current to charge rstb
 XMS1 rstb clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 rstb clr sm vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* starving pfet: one bias unit, 1.3 nA
+* starving pfet: one bias unit, about 2 nA
 XMS3 sm vrefr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* timing capacitor: pfet gate, about 17 fF while rstb is below vdda - Vtp, plus the
-* change amplifier's switch driver on rstb
-XMS4 vdda rstb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* timing capacitor: pfet gate, about 7 fF while rstb is below vdda - Vtp, plus the
+* change amplifier's switch driver and about 17 fF of drawn wiring on rstb
+XMS4 vdda rstb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Hold sm at vdda while the reset is closed. In power-down vrefr sits at vdda and
 * XMS3 is off, which would leave sm floating.
 XMS5 sm clrb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -37,14 +37,14 @@ XMR7 clearb clear vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 XMR8 clearb clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * keeper sink bias
-* one bias unit into an nfet diode, 1.3 nA; held at vss in power-down
+* one bias unit into an nfet diode, about 2 nA; held at vss in power-down
 XNB1 nref vrefr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB2 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB3 nref hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ON latch
 * Set by on while ready and no OFF request, cleared only by clearb.
-* The keeper is starved to 1.3 nA each way, so the state node cannot flip within a
+* The keeper is starved to about 2 nA each way, so the state node cannot flip within a
 * 1 us simulator step. With full-strength feedback ngspice stepped across edges
 * elsewhere and landed on the other stable state, since the few fC on the node are
 * below chgtol and the step was never rejected.

@@ -16,7 +16,9 @@ XML2 feedback vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 * The Miller capacitor (about 14 fF) acts like a loop gain near 4 where the photodiode pole
 * is slow, and the output capacitor (about 170 fF) makes the amplifier pole dominant where
 * it is fast. A larger Miller capacitor slows settling at 20 pA.
-XCM feedback pd sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* The drawn capacitor's plate edges add about 2.3 fF in extraction, so the device is
+* drawn smaller than the 14 fF it stands for.
+XCM feedback pd sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XCO feedback vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * source follower

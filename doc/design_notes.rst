@@ -99,6 +99,19 @@ Time reversal in Icarus
    sequencer's time precision is 1 ns. Every sequencer output, and so every request
    seen by the receiver, therefore lags the RTL by 1 us.
 
+Requests lost in the co-simulated sequencer
+   In one ``steps`` run at ss_cold and 20 pA, three of the four pixels gave no OFF
+   request on the down step although every pixel's OFF latch was set. The four raw
+   requests reached the sequencer within 1 ns of each other, and only one clamped
+   request came out. With the request clamps modelled by XSPICE gates of the same
+   function and delay, all four requests came through. Reading the d_cosim code
+   model suggests the cause: when inputs at several times are handled within one
+   analog step, each direct output marks the outputs changed by the one before as
+   unchanged, so only the last survives. The pixel and the sequencer were not
+   changed for this. Later runs of the same case, after the bias start-up changes,
+   gave all four requests, but a run whose requests fall within one analog step can
+   lose them again.
+
 Tile at ss_cold
 ---------------
 
@@ -275,9 +288,39 @@ Bias lines beside logic lines
 Longer refractory period with the drawn rstb
    The drawn rstb carries about 17 fF of wiring against 2 fF in the schematic, so
    the refractory period grew from 11.0 to 17.5 us over the corners to 18.7 to 29.4
-   us (``late_ack``, extracted pixel). Three OFF units in place of two in the
-   refractory bias branch raise the starving current to about 1.95 nA and give 13.7
-   to 19.7 us.
+   us (``late_ack``, extracted pixel). Three OFF units in place of two for each pfet
+   unit of the refractory diode gave 13.7 to 19.7 us. With the kicks on vrefr removed
+   (see the handshake layout notes) the period rose again, so the timing capacitor
+   XMS4 is now 0.42/2 in place of 1/2, and the refractory branch is nineteen OFF
+   units into six diode units (see the next note). ``late_ack`` gives 14.3 us at tt,
+   18.7 us at ss_cold and 11.0 us at ff_hot.
+
+No request after wake-up at ss_cold
+   With the extracted pixel, ``wakeup`` at ss_cold gave no request from any pixel
+   after the step. The refractory line vrefr, which leaves vdda only through its
+   branch current of about 1.3 nA, was still at 1.07 V when hold fell at 200 us and
+   reached its operating point of 0.79 V only at about 330 us, so the reset switches
+   were still closed when the light stepped. The refractory branch now runs three
+   times the current that one pixel copies, and the line settles within the hold time.
+
+Photodiode node below vss at start-up
+   At ss_cold and 2 nA, ``steps`` and ``tile`` stopped with "timestep too small" on a
+   photodiode node 29 us after enable. The photodiode nodes are released as sleep
+   falls, but the 10 nA reference takes about 25 us to slew vpr from vdda to its
+   operating point, so the photoreceptor loads stay off and the photocurrent pulls
+   each photodiode node to -0.29 V, where the sleep clamp conducts backwards. A
+   capacitor from sleep to vpr (11 x 11 um MIM) and one to vrefr (12 x 12 um) now
+   take each pfet line most of the way to its operating point as sleep falls, and
+   both benches run at ss_cold.
+
+Photodiode tracks beside the feedback node
+   The extracted pixel took 245 us to start at 20 pA and tt (``startup``), against
+   131 us for the schematic. In the photoreceptor the photodiode tracks ran beside
+   the feedback and output tracks, which added 5.6 fF and 3.3 fF of Miller
+   capacitance to the designed 14 fF. The photodiode tracks now lie between supply
+   or bias tracks (181 us), and the Miller capacitor is 2.2 x 2.2 um in place of
+   2.5 x 2.5 um to take up the 2.3 fF that its own plate edges add in the extraction
+   (139 us, phase margin 52.1 degrees at tt).
 
 Change amplifier layout
 -----------------------
@@ -315,6 +358,18 @@ Reset drive under the C1 bottom plates
    thresholds are ON 0.199 and OFF 0.204 at tt, 0.217 and 0.214 at ss_cold, and 0.166
    and 0.209 at ff_hot.
 
+Reset drive beside the follower output
+   With the met2 shields, rstb still coupled 0.35 fF to pout, and the reset
+   injection of the extracted pixel in ``late_ack`` was -0.012 at tt and -0.023 at
+   ff_hot. A met2 cover over a met1 line does not stop the fringe field from the
+   line's edges, which reaches the C1 plates several microns beyond the cover. Every
+   open edge of rstb, rstbb and gate now has a supply guard in met1 at minimum
+   spacing, and the met2 cover spans both. The couplings from the reset drive to pout
+   and fg are below 0.05 fF, and the injection is -0.006 at tt. At ff_hot it is
+   still -0.018. With every coupling capacitor taken out of the extracted deck by
+   hand it was still about -0.013, against -0.004 on the schematic, so the rest does
+   not come from coupling.
+
 Handshake layout
 ----------------
 
@@ -339,6 +394,16 @@ Long rstb wire
    against 2 fF in the schematic. The ready inverter's pfet now sits beside the
    timing capacitor, which brings the track to 6.2 um and 4.6 fF. The extra 2.6 fF
    lengthens the refractory period, so ss_cold must be rechecked with the drawn pixel.
+
+Logic edges on the refractory bias line
+   The drawn handshake ran vrefr on a channel track and a feed beside ronb, ack, rdy
+   and clear, about 13 fF in all, and every handshake edge kicked the shared line by
+   50 to 120 mV (``late_ack``, extracted pixel). A downward kick speeds up every
+   starving pfet on the line, so the refractory period followed the logic edges of
+   all four pixels. The vrefr gates are now lifted to met3 over the vdda rail, only
+   the pin stays in the channel, and the track next to a row keeps clear of that row's
+   vrefr gates. The coupling from logic nets to vrefr fell to 2.16 fF, of which
+   0.68 fF is the pixel's pin wiring, and the kick to about 20 mV.
 
 Comparators layout
 ------------------

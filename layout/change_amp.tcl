@@ -410,7 +410,7 @@ proc draw_change_amp {} {
 
     # Join the rail pieces to the shields, at places clear of the ring ties
     set rail_vias(vss) {6.06 7.0 8.69 10.4}
-    set rail_vias(vdda) {0.74 1.66 6.2 8.72 11.04}
+    set rail_vias(vdda) {0.74 1.66 6.2 8.72}
     foreach {net y} [list vss $yn vdda $yp] {
         foreach x $rail_vias($net) {change_amp_contact m2contact $x $y 0.26}
     }
@@ -431,17 +431,35 @@ proc draw_change_amp {} {
     }
 
     # Shield the reset drive from the C1 bottom plates
-    # The rstb riser left of the sleep riser is shielded by vdda, everything else by vss,
-    # which reaches the shields through the dummy spine and the vss rail. The two large
-    # shields keep 0.28 um from other met2 (met2.3b).
+    # The rstb riser and the pfet side of the drive are shielded by vdda, the rest by vss,
+    # which reaches the shields through the dummy spine and the vss rail. The pfet-side
+    # shield also bridges the cuts in the vdda rail, so the lines crossing that rail pass
+    # under a single gap. The large shields keep 0.28 um from other met2 (met2.3b).
     change_amp_rect metal2 0.58 [expr {$yp - 0.15}] 1.82 [expr {$yp + 0.15}]
-    change_amp_rect metal2 0.75 4.2 1.65 14.65
-    change_amp_rect metal2 0.75 13.95 1.93 14.65
-    change_amp_rect metal2 2.47 13.95 5.9 14.65
+    change_amp_rect metal2 0.45 4.2 1.93 15.05
+    change_amp_rect metal2 2.61 [expr {$yp + 0.43}] 5.62 15.05
     change_amp_rect metal2 5.93 2.1 11.07 [expr {$yp - 0.43}]
-    change_amp_rect metal2 6.04 [expr {$yp - 0.15}] 11.2 [expr {$yp + 0.15}]
-    change_amp_rect metal2 5.9 [expr {$yp + 0.43}] 11.07 15.6
+    change_amp_rect metal2 5.9 [expr {$yp - 0.15}] 11.07 15.6
     change_amp_rect metal2 11.07 11.74 14.65 15.6
+    change_amp_rect metal2 11.07 11.53 13.5 11.74
+
+    # Guard the open edges of the reset drive in met1
+    # A cover alone lets the fringe field of a met1 edge reach the C1 plates several um
+    # beyond the cover's edge, and that coupled the slow rstb ramp into in. A supply line
+    # at minimum spacing beside each open edge ends the field under the cover. Each guard
+    # takes the net of the rail piece it touches, vss below the nfet row, vdda elsewhere.
+    foreach guard {
+        {0.58 3.6 0.86 14.88}   {1.47 3.6 1.76 14.01}
+        {1.47 13.72 6.245 14.01} {0.58 14.59 7.89 14.88}
+        {6.86 13.72 7.15 14.88} {7.61 7.79 7.89 14.88}
+        {7.61 2.35 7.89 7.21}   {10.95 5.25 11.09 14.51}
+        {6.68 5.3 6.82 10.3}     {9.86 2.29 10.0 3.05}
+    } {
+        change_amp_rect metal1 {*}$guard
+    }
+
+    # Join the vdda rail right of the drive to its shield through the guard
+    change_amp_via1 11.02 13.0
 
     # Tie the dummies to vss through a met2 spine at each side
     foreach column {0 4} {

@@ -3,8 +3,8 @@
 # Device rows and channel tracks
 # Rows: A_N and A_P face channel A, B_P and B_N face channel B. Each entry is
 # name, model, w, l, row, gate centre x, left net, gate net, right net.
-# Track 0 of a channel lies next to its upper row. Regenerate both tables with
-# layout/plan_handshake.py after a change of row order.
+# Track 0 of a channel lies next to its upper row. The tables below are generated
+# by layout/plan_handshake.py, so regenerate them after any change of rows or tracks.
 set handshake_devices {
     {XMS1 nfet_01v8 0.42 0.15 A_N 1.510 rstb clr vss}
     {XMR2 nfet_01v8 0.42 1 A_N 2.975 rdyb rstb vss}
@@ -19,7 +19,7 @@ set handshake_devices {
     {XFK4 nfet_01v8 1 4 A_N 21.755 loff_j nref vss}
     {XDN1 nfet_01v8 0.84 0.15 A_N 25.180 req_on ronb vss}
     {XDN2 nfet_01v8 0.84 0.15 A_N 26.680 req_off roffb vss}
-    {XMS4 pfet_01v8 1 2 A_P 1.975 vdda rstb vdda}
+    {XMS4 pfet_01v8 0.42 2 A_P 1.975 vdda rstb vdda}
     {XMR1 pfet_01v8 0.42 1 A_P 4.365 rdyb rstb vdda}
     {XMS2 pfet_01v8 0.42 0.15 A_P 6.290 rstb clr sm}
     {XMS5 pfet_01v8 0.42 0.15 A_P 7.790 sm clrb vdda}
@@ -63,23 +63,23 @@ set handshake_devices {
 }
 set handshake_tracks {
     {A rstb 0 0.000 6.230}
-    {A rdy 0 9.020 32.190}
+    {A roffb 0 25.840 32.670}
+    {A clrb_m 0 13.800 16.060}
     {A ack 1 0.000 13.660}
-    {A roffb 1 25.840 32.670}
-    {A vrefr 2 0.000 33.630}
-    {A clear 3 10.520 21.160}
-    {A ronb 3 24.340 33.150}
-    {A sm 3 6.350 8.770}
-    {A clr 4 0.670 17.120}
-    {A loff_j 4 19.450 31.230}
+    {A ronb 1 24.340 33.150}
+    {A rdy 2 9.020 32.190}
+    {A sm 2 6.350 8.770}
+    {A vrefr 2 0.000 0.650}
+    {A clr 3 0.670 17.120}
+    {A rdyb 4 2.170 18.160}
     {A hold 5 0.000 15.160}
     {A req_on 5 24.800 34.450}
-    {A rdyb 6 2.170 18.160}
+    {A clrb 6 4.520 16.660}
     {A req_off 6 26.300 34.450}
-    {A clrb 7 4.520 16.660}
+    {A clear 7 10.520 21.160}
     {A clearb 8 12.020 30.750}
-    {A clrb_m 9 13.800 16.060}
-    {A nref 10 13.520 31.710}
+    {A nref 9 13.520 31.710}
+    {A loff_j 10 19.450 31.230}
     {B off 0 0.000 21.050}
     {B loff_1 0 21.630 23.010}
     {B loff_j 0 26.520 31.230}
@@ -96,10 +96,9 @@ set handshake_tracks {
     {B loff_b 6 5.060 27.440}
     {B lon_k 7 5.450 11.950}
     {B ronb 7 14.190 33.150}
-    {B vrefr 8 7.595 33.630}
-    {B loff_k 9 17.120 23.620}
-    {B roff 10 22.655 28.940}
-    {B roffb 11 28.750 32.670}
+    {B loff_k 8 17.120 23.620}
+    {B roff 9 22.655 28.940}
+    {B roffb 10 28.750 32.670}
 }
 set handshake_feeds {
     {clearb 30.590}
@@ -108,12 +107,14 @@ set handshake_feeds {
     {rdy 32.030}
     {roffb 32.510}
     {ronb 32.990}
-    {vrefr 33.470}
 }
+set handshake_channels {A 11 B 12}
+set handshake_riser {vrefr 0.450}
 set handshake_width 34.450
 
 proc draw_handshake {} {
     global handshake_devices handshake_tracks handshake_feeds handshake_width
+    global handshake_channels handshake_riser
 
     load handshake
     box values 0 0 0 0
@@ -128,12 +129,8 @@ proc draw_handshake {} {
         set widest($row) [expr {max($widest($row), $w)}]
         set length($row) [expr {max($length($row), $x + $l / 2 + 0.515)}]
     }
-    set tracks(A) 0
-    set tracks(B) 0
-    foreach track $handshake_tracks {
-        lassign $track channel net index
-        set tracks($channel) [expr {max($tracks($channel), $index + 1)}]
-    }
+    array set tracks $handshake_channels
+    lassign $handshake_riser riser riser_x
 
     # Row edges on the channel side, bottom to top
     set vss_low 0.3
@@ -190,10 +187,14 @@ proc draw_handshake {} {
         # Gate contact beyond the channel-side edge
         set sd [expr {$l / 2.0 + 0.145}]
         lassign [rows_gate $x $e $dir $l] xg yc
-        set yt $level($channel,$gate)
-        rows_stub $xg [expr {$yc - $dir * 0.145}] [expr {$yt + $dir * 0.16}]
-        rows_via $xg $yt
-        lappend landing($channel,$gate) $xg
+        if {$gate eq $riser} {
+            lappend drops [list $xg [handshake_lift $xg $yc $dir]]
+        } else {
+            set yt $level($channel,$gate)
+            rows_stub $xg [expr {$yc - $dir * 0.145}] [expr {$yt + $dir * 0.16}]
+            rows_via $xg $yt
+            lappend landing($channel,$gate) $xg
+        }
 
         # Source and drain to the rail or the channel
         foreach {net xs} [list $left [expr {$x - $sd}] $right [expr {$x + $sd}]] {
@@ -229,6 +230,20 @@ proc draw_handshake {} {
         rows_via $x $level(B,$net)
     }
 
+    # Lifted line over the vdda rail
+    # The metal3 keeps to the rail and to the gates it feeds, so it crosses no logic
+    # other than the rstb and ack pin tracks above its own pin.
+    set y0 $level(A,$riser)
+    handshake_via2 $riser_x $y0
+    rows_rect metal3 [expr {$riser_x - 0.15}] $y0 [expr {$riser_x + 0.15}] $vdda_y
+    set xmax $riser_x
+    foreach drop $drops {
+        lassign $drop xg yc
+        rows_rect metal3 [expr {$xg - 0.15}] $yc [expr {$xg + 0.15}] $vdda_y
+        set xmax [expr {max($xmax, $xg)}]
+    }
+    rows_rect metal3 [expr {$riser_x - 0.15}] [expr {$vdda_y - 0.15}] [expr {$xmax + 0.15}] [expr {$vdda_y + 0.15}]
+
     # Wells and supply rails
     set pend [expr {max($length(A_P), $length(B_P))}]
     set nend [expr {max($length(A_N), $length(B_N))}]
@@ -257,4 +272,23 @@ proc draw_handshake {} {
     }
     select clear
     box values 0 0 0 0
+}
+
+# Lift a gate contact to metal3 over its own device
+# Magic cannot stack via2 on via1, so the two vias sit one after the other over the
+# gate, away from the channel tracks.
+proc handshake_lift {x y dir} {
+    set y1 [expr {$y - $dir * 0.45}]
+    set y2 [expr {$y1 - $dir * 0.35}]
+    rows_stub $x [expr {$y + $dir * 0.16}] [expr {$y1 - $dir * 0.16}]
+    rows_via $x $y1
+    rows_rect metal2 [expr {$x - 0.2}] [expr {$y1 + $dir * 0.16}] [expr {$x + 0.2}] $y2
+    handshake_via2 $x $y2
+    return $y2
+}
+
+proc handshake_via2 {x y} {
+    rows_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
+    rows_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rows_rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }

@@ -16,9 +16,11 @@ set photoreceptor_devices {
 }
 
 # Routing tracks in metal2: above the row for sources, drains and taps, below for gates
-array set photoreceptor_top {vdda 3.4 vss 4.0 pd 4.6 out 5.2 feedback 5.8}
-array set photoreceptor_bottom {feedback -3.4 pd -4.0 vpr -4.6 vsf -5.2 sleep -5.8}
-set photoreceptor_right 35.6
+# The photodiode tracks lie between supply or bias tracks. Beside the feedback or the
+# output track they add to the Miller capacitor and slow the start-up at 20 pA.
+array set photoreceptor_top {vdda 3.4 pd 4.0 vss 4.6 out 5.2 feedback 5.8}
+array set photoreceptor_bottom {feedback -3.4 vpr -4.0 sleep -4.6 vsf -5.2 pd -5.8}
+set photoreceptor_right 36.2
 
 # Paint a rectangle in um
 proc photoreceptor_rect {layer x1 y1 x2 y2} {
@@ -108,17 +110,19 @@ proc draw_photoreceptor {} {
     # Each top plate leaves its capacitor in metal4 and drops to the feedback track
     # through a metal3 island at least 1.34 um from the capm layer.
     photoreceptor_device xco cap_mim_m3_1 {w 9 l 9} 6.0 -0.4
+    photoreceptor_rect metal3 9.84 3.5 10.24 [expr {$photoreceptor_top(vss) + 0.25}]
     photoreceptor_via2 [expr {6.0 + 4.04}] $photoreceptor_top(vss)
     photoreceptor_rise 6.0 3.8 $photoreceptor_top(feedback)
-    photoreceptor_device xcm cap_mim_m3_1 {w 2.5 l 2.5} 15.0 -3.0
+    photoreceptor_device xcm cap_mim_m3_1 {w 2.2 l 2.2} 15.0 -3.0
+    photoreceptor_rect metal3 15.59 [expr {$photoreceptor_bottom(pd) - 0.25}] 15.99 -3.5
     photoreceptor_via2 [expr {15.0 + 0.79}] $photoreceptor_bottom(pd)
     photoreceptor_rise 14.3 -2.2 $photoreceptor_top(feedback)
 
     # feedback and photodiode tracks joined at the right end
     photoreceptor_drop 34.4 $photoreceptor_top(feedback) $photoreceptor_bottom(feedback)
     photoreceptor_via 34.4 $photoreceptor_top(feedback)
-    photoreceptor_drop 35.0 $photoreceptor_top(pd) $photoreceptor_bottom(pd)
-    photoreceptor_via 35.0 $photoreceptor_top(pd)
+    photoreceptor_drop 35.6 $photoreceptor_top(pd) $photoreceptor_bottom(pd)
+    photoreceptor_via 35.6 $photoreceptor_top(pd)
 
     # pins at the left edge
     foreach {net y} [list vdda $photoreceptor_top(vdda) vss $photoreceptor_top(vss) \

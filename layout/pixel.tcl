@@ -92,8 +92,8 @@ proc draw_pixel {} {
     # left-edge pins to the bus: net, layer, y in the pixel
     array set ends {}
     foreach {net layer y} {
-        vdda  metal2 63.8   vss   metal2 64.4   vpr  metal2 55.8
-        vsf   metal2 55.2   sleep metal2 54.6
+        vdda  metal2 63.8   vss   metal2 65.0   vpr  metal2 56.4
+        vsf   metal2 55.2   sleep metal2 55.8
         vdda  metal1 35.6   vss   metal1 28.4   vdiff metal1 25.7
         vpr   metal1 26.2   rstb  metal1 26.7   sleep metal1 27.2
         vdda  metal1 10.65  vss   metal1 0.3    rstb  metal2 7.535
@@ -137,10 +137,10 @@ proc draw_pixel {} {
     pixel_via2 25.74 65.6
 
     # photodiode node to the edge of the reserved photodiode area
-    pixel_horizontal metal2 65.0 -0.45 0.1
-    pixel_via1 -0.45 65.0
-    pixel_horizontal metal1 65.0 -10.0 -0.45
-    box -10.2um 64.85um -9.9um 65.15um
+    pixel_horizontal metal2 64.4 -0.45 0.1
+    pixel_via1 -0.45 64.4
+    pixel_horizontal metal1 64.4 -10.0 -0.45
+    box -10.2um 64.25um -9.9um 64.55um
     label pd FreeSans 0.1 0 0 0 c metal1
     port make
 

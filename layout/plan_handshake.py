@@ -5,6 +5,22 @@ PITCH = 0.46      # stub column spacing
 TRACK = 0.48      # met2 track pitch
 CLEAR = 0.40      # stub centres closer than this collide
 
+# Fixed by the pin heights and the request pins that layout/pixel.tcl joins
+TRACK_COUNT = {'A': 11, 'B': 12}
+PINNED = {
+    'A': {'rstb': 0, 'ack': 1, 'vrefr': 2, 'hold': 5, 'req_on': 5, 'req_off': 6},
+    'B': {'off': 0, 'on': 1},
+}
+WIDTH = 34.45
+
+# vrefr leaves the channels
+# Its gates are lifted to metal3, which runs over the vdda rail, so that no logic
+# track or feed lies beside it. In channel A it keeps only its pin, up to the riser.
+RISER = 'vrefr'
+RISER_X = 0.45
+# a track beside a lifted gate stays empty this far either side of it
+KEEP = 0.8
+
 devices = {}
 for line in open('cells/handshake.spice'):
     m = re.match(r'(X\w+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) w=(\S+) l=(\S+)', line)
@@ -26,6 +42,7 @@ flip = set()
 
 placed = {}
 stubs = {'A': [], 'B': []}   # (x, net, side) side 'top' or 'bot'
+drops = []
 width = {}
 for row, names in rows.items():
     x = 0.6
@@ -42,6 +59,9 @@ for row, names in rows.items():
         for key, net in (('G', dev['g']), ('L', left), ('R', right)):
             if key != 'G' and net == rail[row]:
                 continue
+            if net == RISER:
+                drops.append((name, round(cx + cols[key], 3)))
+                continue
             stubs[ch].append((round(cx + cols[key], 3), net, side))
         x = cx + sd + 0.37
     width[row] = x
@@ -53,7 +73,9 @@ print('cross nets', cross, file=sys.stderr)
 xend = max(width.values()) + 0.3
 feed = {net: round(xend + i * TRACK + 0.13, 3) for i, net in enumerate(cross)}
 vss_x = round(xend + len(cross) * TRACK + 0.13, 3)
-xright = vss_x + 0.5
+xright = WIDTH
+if vss_x + 0.5 > xright:
+    sys.exit('block wider than %.2f' % WIDTH)
 right_ports = {'req_on', 'req_off'}
 
 tracks = {}
@@ -63,6 +85,8 @@ for ch, st in stubs.items():
     for x, net, _ in st:
         a, b = span.get(net, (x, x))
         span[net] = (min(a, x), max(b, x))
+    if ch == 'A':
+        span[RISER] = (RISER_X, RISER_X + 0.04)
     for net in span:
         a, b = span[net]
         if net in ports and not (net in cross and ch == 'B'):
@@ -78,24 +102,34 @@ for ch, st in stubs.items():
     for (x1, n1, s1), (x2, n2, s2) in itertools.product(st, st):
         if s1 == 'top' and s2 == 'bot' and n1 != n2 and abs(x1 - x2) < CLEAR:
             above[n2].add(n1)
+    pinned = PINNED[ch]
     done = {}
     k = 0
     while len(done) < len(span):
-        ready = sorted((span[n][0], n) for n in span if n not in done and above[n] <= set(done))
-        if not ready:
-            sys.exit('cycle in channel %s: %s' % (ch, {n: above[n] - set(done) for n in span if n not in done}))
-        end = -1e9
-        placed_here = []
+        if k >= TRACK_COUNT[ch]:
+            sys.exit('channel %s needs more than %d tracks' % (ch, TRACK_COUNT[ch]))
+        # keep the track beside a row clear under that row's lifted gates
+        blocked = [(x - KEEP, x + KEEP) for name, x in drops
+                   if placed[name]['row'] == channels[ch][0] and k == 0
+                   or placed[name]['row'] == channels[ch][1] and k == TRACK_COUNT[ch] - 1]
+        placed_here = [n for n in span if pinned.get(n) == k]
+        for n in placed_here:
+            if not above[n] <= set(done):
+                sys.exit('pinned %s on track %d lies above %s' % (n, k, above[n] - set(done)))
+        ready = sorted((span[n][0], n) for n in span
+                       if n not in done and n not in pinned and above[n] <= set(done))
         for a, n in ready:
-            if a > end + 0.2:
+            b = span[n][1]
+            if any(a < x1 and b > x0 for x0, x1 in blocked):
+                continue
+            if all(a > span[m][1] + 0.2 or b < span[m][0] - 0.2 for m in placed_here):
                 placed_here.append(n)
-                end = span[n][1]
         # a net placed on this track must not be above a net placed on the same track
         for n in placed_here:
             done[n] = k
         k += 1
     tracks[ch] = {n: (done[n], span[n]) for n in span}
-    ntracks[ch] = k
+    ntracks[ch] = TRACK_COUNT[ch]
     print('channel', ch, 'tracks', k, file=sys.stderr)
 
 out = []
@@ -114,5 +148,7 @@ out.append('set handshake_feeds {')
 for net, x in feed.items():
     out.append('    {%s %.3f}' % (net, x))
 out.append('}')
+out.append('set handshake_channels {%s}' % ' '.join('%s %d' % t for t in ntracks.items()))
+out.append('set handshake_riser {%s %.3f}' % (RISER, RISER_X))
 out.append('set handshake_width %.3f' % xright)
 print('\n'.join(out))
