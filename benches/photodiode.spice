@@ -20,7 +20,10 @@ djunction vss pd nwell_junction area=400 pj=80
 * Figures typed from the kit's sky130_fd_pr__model__parasitic__diode_ps2nw (typical multipliers),
 * which the sign-off decks do not load. Area is in um2 and perimeter in um, since scale does not
 * reach diode instances.
-.model nwell_junction d (level=3 tlevc=1 tnom=30
+* The forward-bias capacitance is extended from 0.95 of the built-in potential, not the
+* default 0.5. At start-up a bright photodiode node briefly falls about 0.3 V below vss,
+* and with the default ngspice stopped there with "timestep too small" at ss_cold.
+.model nwell_junction d (level=3 tlevc=1 tnom=30 fc=0.95 fcs=0.95
 + cj=9.0e-17 mj=0.4509 pb=0.5348
 + cjsw=5.761e-16 mjsw=0.2433 php=0.5348
 + cta=0.00165 ctp=0.0008 tpb=0.0022563 tphp=0.00165

@@ -36,12 +36,14 @@ XMN2 ncas vdiff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XMC out vpr ncas vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset switch
-* Twice the minimum width, with a minimum dummy on the floating node driven from the
-* opposite phase: the dummy takes back the switch's half of the channel charge and
-* its overlap charge. The squared drive alone shifted the output by 0.022 in ln I at
-* ff_hot.
+* Twice the minimum width, with a dummy on the floating node driven from the opposite
+* phase. The squared drive alone shifted the output by 0.022 in ln I at ff_hot.
+* The dummy is 0.64 um wide rather than half the switch. The switch opens slowly
+* against the high-impedance output, so more than half of its channel charge lands
+* on the floating node. A half-width dummy left -0.017 in ln I at ff_hot on the drawn
+* pixel.
 XMR fg gate out vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMRD fg rstbb fg vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRD fg rstbb fg vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 
 * switch drive
 * Square up the refractory ramp, so the switch stays closed until rstb crosses

@@ -260,7 +260,11 @@ OFF stage on the amplifier output
    the short pfet does not track the amplifier's 2/2 pfets. The OFF threshold rose to
    0.208 at ff_hot, and in ``steps`` at ff_hot the 20 pA pixels gave no request on the
    down step. The OFF pfet is now 3/2 on one sink, 0.176 at tt and 0.169 at ff_hot,
-   and its delay of 27 us remains open.
+   and its delay of 27 us remains open. On the extracted pixel, with the comparator
+   bias currents 1.5 times larger (see "Requests too far apart in the tile at
+   ss_cold"), the thresholds at tt for ramps of 0.5 and 2 per ms are ON 0.209 and
+   0.234 and OFF 0.196 and 0.243, so the ON request comes about 17 us after its trip
+   point and the OFF request about 32 us after it.
 
 Drawn pixel in the tile
 -----------------------
@@ -322,6 +326,29 @@ Photodiode tracks beside the feedback node
    2.5 x 2.5 um to take up the 2.3 fF that its own plate edges add in the extraction
    (139 us, phase margin 52.1 degrees at tt).
 
+Requests too far apart in the tile at ss_cold
+   With the extracted pixel, ``tile`` at ss_cold gave requests 0.26 to 0.27 ln apart on
+   every pixel, so the 20 pA pixel gave 3 requests per ramp. The receiver acknowledges
+   at once, so each reset is closed only for the refractory period (18.7 us at
+   ss_cold). The diode-connected amplifier settles with a time constant of about
+   10 us there (2.3 nA and 45 nS in each input pfet, about 900 fF on the floating node
+   and the output), so the floating node was still about 1.1 mV from its balance when
+   the switch opened, and the output then moved about 17 mV over the next 40 us. The
+   amplifier, ON and OFF bias currents are now each 1.5 times larger (two diode units
+   on the amplifier branch in place of three, three ON branches into two units, three
+   OFF branches into ten units), which keeps the mirror ratios and so the thresholds,
+   and the refractory branch is thirteen OFF units into six so that its period stays
+   the same. The tile at ss_cold gives 4 and 5 requests per ramp.
+
+Photodiode node at start-up in the bench model
+   With the bias start-up kicks, a bright photodiode node still falls about 0.3 V below
+   vss in the first 200 ns after sleep falls, before the photoreceptor loads have
+   charged the feedback node. In one ``tile`` run at ss_cold ngspice stopped there with
+   "timestep too small" at 8.69 us. The run passed with the bench diode's forward-bias
+   capacitance extended from 0.95 of its built-in potential (``fc`` and ``fcs``) in
+   place of the default 0.5, and the diode's currents and its reverse-bias capacitance
+   are unchanged.
+
 Change amplifier layout
 -----------------------
 
@@ -369,6 +396,15 @@ Reset drive beside the follower output
    still -0.018. With every coupling capacitor taken out of the extracted deck by
    hand it was still about -0.013, against -0.004 on the schematic, so the rest does
    not come from coupling.
+
+Reset dummy sized to the drawn pixel
+   With the reset drive shielded, ``late_ack`` still gave an injection of -0.018 at
+   ff_hot with a dummy half the switch's width, against -0.004 on the schematic. The
+   drawn refractory ramp is slower, and the switch opens against the high-impedance
+   output, so more than half of its channel charge reaches the floating node. Dummies
+   of 0.55 and 0.70 um gave -0.007 and +0.004 at ff_hot in the extracted deck. The
+   dummy is now 0.64 um wide, and the injection is -0.002 at ff_hot, +0.001 at tt and
+   +0.001 at ss_cold.
 
 Handshake layout
 ----------------

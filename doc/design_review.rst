@@ -11,6 +11,12 @@ Each row names the bench (a ``[[bench]]`` of ``signoff/lervia.toml``) whose run 
 the case. A row whose cover is not built yet says so, and the part is listed in
 ``signoff/pending``.
 
+The covering run is the ``make check`` run whose figures the README gives, with the
+pixel drawn and extracted (capacitance only) at tt, ss_cold and ff_hot. In that run
+every case held except these, which ``signoff/pending`` lists with their figures: the
+comparator delay of R2 (32 us for the OFF request against the 20 us aimed for), and
+the power-down current of R3, a stretch row (549 nA at ff_hot against 5 nA).
+
 Review of the plan
 ------------------
 
@@ -135,9 +141,9 @@ Review of the first cells
        the OFF sink ran at a quarter of its planned current.
      - threshold rows
      - Trip points set about the settled reset level by the mirror ratios and the
-       comparator widths (schematic: ON 0.174 to 0.211, OFF 0.169 to 0.186 over the
-       corners). The OFF request still comes about 27 us after its trip point at tt,
-       above the 20 us aimed for, after the attempts in the design notes, and is
+       comparator widths (extracted pixel: ON 0.183 to 0.221, OFF 0.196 to 0.206 over
+       the corners). The OFF request still comes about 32 us after its trip point at
+       tt, above the 20 us aimed for, after the attempts in the design notes, and is
        listed in ``signoff/pending``.
      - ``threshold`` at every corner, and at a ramp of 2 per ms for the delay
    * - R3

@@ -27,6 +27,7 @@ namespace eval change_amp {
     array set shapes {
         p22    {3.43 0.57 2.86 1.475 1.715 2.795}
         p084   {1.58 0.57 1.01 0.895 0.79 1.635}
+        p064   {1.58 0.57 1.01 0.795 0.79 1.435}
         p042   {1.58 0.57 1.01 0.685 0.79 1.215}
         p042l1 {2.43 0.57 1.86 0.685 1.215 1.215}
         n14    {5.43 0.57 4.86 1.285 2.715 0.51}
@@ -108,6 +109,7 @@ proc change_amp_transistor {name kind x terminals} {
     switch $kind {
         p22    {set parameters {w 2 l 2}}
         p084   {set parameters {w 0.84 l 0.15}}
+        p064   {set parameters {w 0.64 l 0.15}}
         p042   {set parameters {w 0.42 l 0.15}}
         p042l1 {set parameters {w 0.42 l 1}}
         n14    {set parameters {w 1 l 4}}
@@ -225,7 +227,7 @@ proc draw_change_amp {} {
     # Place the pfet row with the input pair at the right edge
     change_amp_transistor XMD1 p042l1 5.3   {tie rstbb rstb}
     change_amp_transistor XMD3 p042   8.73  {tie gate rstbb}
-    change_amp_transistor XMRD p042   10.91 {fg fg rstbb}
+    change_amp_transistor XMRD p064   10.91 {fg fg rstbb}
     change_amp_transistor XMR  p084   13.49 {out fg gate}
     change_amp_transistor XMCA p084   16.07 {tie samp sleep}
     change_amp_transistor XMP1 p22    24.26 {samp out fg}
@@ -234,6 +236,7 @@ proc draw_change_amp {} {
     # Merge the pfet wells, because the gaps are below the well spacing
     change_amp_rect nwell [expr {5.3 - 0.265}] [expr {$yp - 0.265}] [expr {31.6 + 0.265}] [expr {$yp + 1.995}]
     change_amp_rect nwell 15.0 [expr {$yp + 1.9}] 16.2 [expr {$yp + 2.415}]
+    change_amp_rect nwell 11.5 [expr {$yp + 1.9}] 13.8 [expr {$yp + 2.415}]
 
     # Place the capacitor array with C2 at the centre
     # Dummies fill only the four corners. A full ring would need about 43 x 33 um, because every
@@ -441,7 +444,7 @@ proc draw_change_amp {} {
     change_amp_rect metal2 5.93 2.1 11.07 [expr {$yp - 0.43}]
     change_amp_rect metal2 5.9 [expr {$yp - 0.15}] 11.07 15.6
     change_amp_rect metal2 11.07 11.74 14.65 15.6
-    change_amp_rect metal2 11.07 11.53 13.5 11.74
+    change_amp_rect metal2 11.07 11.64 13.5 11.74
 
     # Guard the open edges of the reset drive in met1
     # A cover alone lets the fringe field of a met1 edge reach the C1 plates several um

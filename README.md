@@ -33,29 +33,28 @@ with the corner where it occurs.
 
 | Row | Limit | Worst | Corner |
 | --- | --- | --- | --- |
-| ON threshold | 0.16 to 0.24 | 0.170 (range 0.170 to 0.221) | ff_hot |
-| OFF threshold | 0.16 to 0.24 | 0.211 (range 0.200 to 0.211) | ss_cold |
-| ON threshold sigma, 30 samples | at most 0.035 | 0.0095 | tt |
-| OFF threshold sigma, 30 samples | at most 0.035 | 0.0135 | tt |
-| Step of 1.32, latency at 20 pA, 2 nA, 200 nA | at most 3 ms | 0.117 ms | ff_hot, 20 pA |
+| ON threshold | 0.16 to 0.24 | 0.183 (range 0.183 to 0.221) | ff_hot |
+| OFF threshold | 0.16 to 0.24 | 0.196 (range 0.196 to 0.206) | ff_hot |
+| ON threshold sigma, 30 samples | at most 0.035 | 0.0139 | tt |
+| OFF threshold sigma, 30 samples | at most 0.035 | 0.0120 | tt |
+| Step of 1.32, latency at 20 pA, 2 nA, 200 nA | at most 3 ms | 0.153 ms | ff_hot, 20 pA |
 | Step of 1.32, requests in 5 ms | exactly 1 | 1 | every corner |
 | Photoreceptor linearity | at most 5 % | 2.67 % | ff_hot |
-| Photoreceptor phase margin, quarter decades | at least 45 deg | 51.7 deg | tt |
-| Photoreceptor start-up at 200 pA | at most 300 us | 92.6 us | ss_cold |
+| Photoreceptor phase margin, quarter decades | at least 45 deg | 51.5 deg | tt |
+| Photoreceptor start-up at 200 pA | at most 300 us | 89.2 us | ff_hot |
 | Change amplifier phase margin | at least 45 deg | 92.3 deg | ss_cold |
 | Wake-up, enable to armed at 200 pA | at most 300 us | 213.5 us | every corner |
 | Wake-up, requests before the step | 0 | 0 | every corner |
-| Wake-up, step latency | at most 1 ms | 0.047 ms | ss_cold |
+| Wake-up, step latency | at most 1 ms | 0.036 ms | ss_cold |
 | Wake-up, requests after the step | exactly 1 | 1 | every corner |
-| Active power at 200 pA | at most 1.7 uW | 0.454 uW | tt |
+| Active power at 200 pA | at most 1.7 uW | 0.549 uW | tt |
 | Power-down current (stretch) | at most 5 nA | 549 nA, missed | ff_hot |
-| Whole tile at typical, requests per ramp of 1.0 | 4 to 6 | 4 (range 4 to 5) | tt |
-| Whole tile, requests per ramp of 1.0 | 4 to 6 | 3, missed (range 3 to 5) | ss_cold |
-| Start-up at 20 pA (own row) | at most 180 us | 147 us | ff_hot |
+| Whole tile, requests per ramp of 1.0 | 4 to 6 | 4 (range 4 to 5) | every corner |
+| Start-up at 20 pA (own row) | at most 180 us | 154 us | ff_hot |
 | Wake-up at 20 pA, requests before and after the step (own rows) | 0 and 1 | 0 and 1 | every corner |
 | Request held through a 200 us acknowledge (own rows) | 1 request, none dropped or swapped | as required | every corner |
-| Refractory period (own row) | 10 to 20 us | 11.0 to 18.7 us | ff_hot, ss_cold |
-| Reset charge injection (own row) | within 0.01 | -0.018, missed | ff_hot |
+| Refractory period (own row) | 10 to 20 us | 10.8 to 18.3 us | ff_hot, ss_cold |
+| Reset charge injection (own row) | within 0.01 | -0.0020 (range -0.0020 to 0.0014) | ff_hot |
 | Requests at the default and a 10 ns time step (own rows) | equal, none from a dark pixel | equal, none | every corner |
 
 The drawn pixel alone (`signoff run signoff/pixel.toml`) passes DRC and LVS and its
