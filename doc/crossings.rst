@@ -126,3 +126,92 @@ inverter outputs, before the regenerated outputs of review finding R1).
 Every binding row held at every crossing. The stretch power-down row was missed at
 both fast and hot crossings, as at ff_hot, from subthreshold leakage. Active power is
 the specification's at typical only; at ff_rc_high it comes within 7 % of the limit.
+
+Run 2: extracted pixel
+----------------------
+
+The drawn pixel, extracted with capacitance only, and the bias generator of the
+schematic, from the commit that closed every transistor row at the locked corners
+(comparators with regenerated outputs, bias start-up kicks, bias currents 1.5 times
+those of run 1). Command: ``make crossings``, figures from its
+``build/crossings/spec/values.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_cold_high
+     - ff_rc_high
+     - ss_rc_low
+   * - ON threshold (0.16 to 0.24)
+     - 0.187
+     - 0.211
+     - 0.184
+     - 0.223
+   * - OFF threshold (0.16 to 0.24)
+     - 0.194
+     - 0.210
+     - 0.190
+     - 0.208
+   * - Photoreceptor phase margin, worst (at least 45 deg)
+     - 52.3
+     - 52.1
+     - 55.7
+     - 48.1
+   * - Photoreceptor loop gain
+     - 12.2 to 16.7
+     - 25.9 to 31.4
+     - 12.2 to 16.7
+     - 25.6 to 31.0
+   * - Change amplifier phase margin (at least 45 deg)
+     - 97.3
+     - 92.2
+     - 93.0
+     - 93.4
+   * - Wake-up, enable to armed (at most 300 us)
+     - 213.5
+     - 213.5
+     - 213.5
+     - 213.5
+   * - Wake-up latency at 200 pA and 20 pA (at most 1 ms)
+     - 0.021, 0.059
+     - 0.022, 0.047
+     - 0.022, 0.070
+     - 0.032, 0.052
+   * - Wake-up requests before and after the step (0 and 1)
+     - 0 and 1
+     - 0 and 1
+     - 0 and 1
+     - 0 and 1
+   * - Refractory period (10 to 20 us)
+     - 10.1
+     - 15.4
+     - 10.8
+     - 18.3
+   * - Request held through a late acknowledge
+     - as required
+     - as required
+     - as required
+     - as required
+   * - Reset charge injection (within 0.01)
+     - -0.0012
+     - -0.0003
+     - -0.0012
+     - +0.0015
+   * - Active power (at most 1.7 uW)
+     - 0.86 uW
+     - 0.60 uW
+     - 1.57 uW
+     - 0.32 uW
+   * - Power-down current (stretch, at most 5 nA)
+     - 285 nA, missed
+     - 0.31 nA
+     - 548 nA, missed
+     - 0.06 nA
+
+Every binding row held at every crossing. The refractory period at ff_hot_low,
+10.1 us, is 1 % inside the project's own row, and the photoreceptor's phase margin
+at ss_rc_low, 48.1 degrees, is the lowest seen. The stretch power-down row was missed
+at both fast and hot crossings, as at ff_hot. Active power at ff_rc_high comes within
+8 % of the limit, which the specification states at typical only.

@@ -73,6 +73,11 @@ Draw the pixel into `build/layout/pixel.gds` with Magic:
 
     make layout
 
+Run the shortest bench of each block at the four crossings of the supply, temperature
+and passive ranges, outside CI (results in `doc/crossings.rst`):
+
+    make crossings
+
 Run the measurement tests and the whole sign-off, as CI does:
 
     make check
