@@ -29,7 +29,7 @@ XC2 fg out sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * input pfet: two 2/2 units, the comparator pfet geometry, so the mirror ratios alone set the thresholds
 XMP1 out fg samp vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 out fg samp vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sink: two bias units, 6.7 nA
+* sink: two bias units, 10 nA
 XMN1 ncas vdiff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 ncas vdiff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode on vpr, one pfet Vgs below vdda: a plain sink held the gain near 140, the cascode gives about 900
