@@ -173,16 +173,7 @@ proc draw_handshake {} {
         set channel [string index $row 0]
         set e $edge($row)
         set y [expr {$e - $dir * $w / 2.0}]
-        if {$model eq "pfet_01v8"} {
-            set hx [expr {$l / 2.0 + 0.47}]
-            set hy [expr {$w / 2.0 + 0.31}]
-        } else {
-            set hx [expr {$l / 2.0 + 0.29}]
-            set hy [expr {$w / 2.0 + 0.13}]
-        }
-        box values [expr {$x - $hx}]um [expr {$y - $hy}]um [expr {$x - $hx}]um [expr {$y - $hy}]um
-        magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 m 1 \
-            guard 0 topc 0 botc 0 full_metal 1
+        rows_device $name $model $w $l $x $y
 
         # Gate contact beyond the channel-side edge
         set sd [expr {$l / 2.0 + 0.145}]
@@ -190,9 +181,7 @@ proc draw_handshake {} {
         if {$gate eq $riser} {
             lappend drops [list $xg [handshake_lift $xg $yc $dir]]
         } else {
-            set yt $level($channel,$gate)
-            rows_stub $xg [expr {$yc - $dir * 0.145}] [expr {$yt + $dir * 0.16}]
-            rows_via $xg $yt
+            rows_drop $xg [expr {$yc - $dir * 0.145}] $level($channel,$gate) $dir
             lappend landing($channel,$gate) $xg
         }
 
@@ -201,25 +190,15 @@ proc draw_handshake {} {
             if {$net eq $supply($row)} {
                 rows_stub $xs $y $rail($row)
             } else {
-                set yt $level($channel,$net)
-                rows_stub $xs $y [expr {$yt + $dir * 0.16}]
-                rows_via $xs $yt
+                rows_drop $xs $y $level($channel,$net) $dir
                 lappend landing($channel,$net) $xs
             }
         }
     }
 
-    # Bridge same-net landings from opposite rows
-    # Facing stubs of one net can land closer than the met1 spacing, and DRC
-    # flags the gap although both pieces are on the same net.
+    # Bridge same-net landings
     foreach key [array names landing] {
-        set xs [lsort -real $landing($key)]
-        set y $level($key)
-        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-            if {$b - $a > 0 && $b - $a < 0.6} {
-                rows_rect metal1 $a [expr {$y - 0.16}] $b [expr {$y + 0.16}]
-            }
-        }
+        rows_bridge $landing($key) $level($key)
     }
 
     # Feeds between the channels

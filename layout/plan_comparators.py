@@ -1,7 +1,8 @@
 """Plan device columns, channel tracks and feeds for layout/comparators.tcl."""
 import itertools
-import re
 import sys
+
+from netlist import read_devices
 
 TRACK = 0.48      # met2 track pitch
 FEED = 0.48       # feed column pitch
@@ -9,12 +10,7 @@ PIN = 0.6         # pin spacing at the bottom edge
 CLEAR = 0.40      # stub centres closer than this collide
 START = 1.5       # row start, right of the supply risers and the in jog
 
-devices = {}
-for line in open('cells/comparators.spice'):
-    m = re.match(r'(X\w+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) w=(\S+) l=(\S+)', line)
-    if m:
-        name, d, g, s, b, model, w, l = m.groups()
-        devices[name] = dict(d=d, g=g, s=s, model=model, w=float(w), l=float(l))
+devices = read_devices('cells/comparators.spice')
 
 # Rows bottom to top, and channels as (lower row, upper row)
 rows = {

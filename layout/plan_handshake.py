@@ -1,5 +1,8 @@
 """Plan device columns and channel tracks for layout/handshake.tcl."""
-import re, sys, itertools
+import itertools
+import sys
+
+from netlist import read_devices
 
 PITCH = 0.46      # stub column spacing
 TRACK = 0.48      # met2 track pitch
@@ -21,12 +24,7 @@ RISER_X = 0.45
 # a track beside a lifted gate stays empty this far either side of it
 KEEP = 0.8
 
-devices = {}
-for line in open('cells/handshake.spice'):
-    m = re.match(r'(X\w+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) w=(\S+) l=(\S+)', line)
-    if m:
-        name, d, g, s, b, model, w, l = m.groups()
-        devices[name] = dict(d=d, g=g, s=s, model=model, w=float(w), l=float(l))
+devices = read_devices('cells/handshake.spice')
 
 rows = {
     'A_N': 'XMS1 XMR2 XMC3 XMC4 XMC6 XMR4 XMR6 XMR8 XNB3 XNB2 XFK4 XDN1 XDN2',

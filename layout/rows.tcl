@@ -42,6 +42,38 @@ proc rows_gate {x e dir l} {
     return [list $xg $yc]
 }
 
+# Place a kit device with its centre at x, y
+proc rows_device {name model w l x y} {
+    if {$model eq "pfet_01v8"} {
+        set hx [expr {$l / 2.0 + 0.47}]
+        set hy [expr {$w / 2.0 + 0.31}]
+    } else {
+        set hx [expr {$l / 2.0 + 0.29}]
+        set hy [expr {$w / 2.0 + 0.13}]
+    }
+    box values [expr {$x - $hx}]um [expr {$y - $hy}]um [expr {$x - $hx}]um [expr {$y - $hy}]um
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 m 1 \
+        guard 0 topc 0 botc 0 full_metal 1
+}
+
+# Run a stub from a device terminal to a channel track and drop a via on it
+proc rows_drop {x y track dir} {
+    rows_stub $x $y [expr {$track + $dir * 0.16}]
+    rows_via $x $track
+}
+
+# Bridge same-net landings on one track closer than the met1 spacing allows
+# Facing stubs of one net can land that close, and DRC flags the gap although both
+# pieces are on the same net.
+proc rows_bridge {landings y} {
+    set xs [lsort -real $landings]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a > 0 && $b - $a < 0.6} {
+            rows_rect metal1 $a [expr {$y - 0.16}] $b [expr {$y + 0.16}]
+        }
+    }
+}
+
 proc rows_pin {name layer x0 y0 x1 y1} {
     rows_rect $layer $x0 $y0 $x1 $y1
     label $name FreeSans 0.1 0 0 0 c $layer
