@@ -3,8 +3,9 @@ Design notes
 
 Each note records a failure met while designing the tile, its cause and the fix.
 Figures come from schematic simulations with ``signoff sim`` at the corner named,
-except in the layout sections, where they come from the extracted pixel or the
-block's own extraction, as each note says.
+except in the section on the drawn pixel in the tile and in the layout sections,
+where they come from the extracted pixel or the block's own extraction, as each note
+says.
 
 Bias generator and supply
 -------------------------
@@ -339,6 +340,20 @@ Requests too far apart in the tile at ss_cold
    OFF branches into ten units), which keeps the mirror ratios and so the thresholds,
    and the refractory branch is thirteen OFF units into six so that its period stays
    the same. The tile at ss_cold gives 4 and 5 requests per ramp.
+
+No OFF request at ff_hot and 20 pA
+   In the first runs with the extracted pixel, ``steps`` at ff_hot and 20 pA gave no
+   OFF request from any pixel on the down step. After the ON request of the up step
+   the amplifier output drifted toward the ON side by about 14 mV/ms for the 5 ms
+   until the down step, about 0.45 pA into the floating node through C2, and the down
+   step then left it about 20 mV short of the OFF trip point. The leakage is the
+   junction leakage of the reset switch and its dummy, whose p+ diffusions on the
+   floating node sit in the n-well at vdda (about 0.22 pA at ff and 70 C in an
+   operating-point deck of the two devices). The row passed in the next full run,
+   after the reset drive was shielded and the refractory branch retuned, and still
+   does with the wider dummy (latency 0.153 ms). The margin left against this drift
+   was not measured. An n+ diffusion on the floating node, which draws leakage the
+   other way, is the fix kept in hand.
 
 Photodiode node at start-up in the bench model
    With the bias start-up kicks, a bright photodiode node still falls about 0.3 V below
