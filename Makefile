@@ -8,7 +8,7 @@ MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/lervia.toml
 
-.PHONY: all layout tile test check crossings clean
+.PHONY: all layout tile test logic model fan check crossings flow clean
 
 all: build/wake_sequencer.vvp
 
@@ -33,6 +33,10 @@ tile: all
 test:
 	$(PYTHON) -m pytest -v tests
 
+# Run the sequencer bench and the reset test
+logic:
+	tests/logic/run.sh
+
 # Run the tests and the whole sign-off
 check: all layout test
 	$(SIGNOFF) run signoff/pixel.toml
@@ -43,6 +47,27 @@ CROSSING_BENCHES := pr_loop ca_loop threshold late_ack supply wakeup
 CROSSING_CORNERS := ff_hot_low,ss_cold_high,ff_rc_high,ss_rc_low
 crossings: all
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings
+
+# Characterise the pixel at typical and refresh the model's committed parameters
+model: all layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
+	cp build/model/spec/model/tt/pixel_parameters.svh model/pixel_parameters.svh
+
+# Turn the fan over the model array for longer records, at each speed
+FAN_SPEEDS := 2 10 50
+FAN_REVOLUTIONS := 5
+fan: | build
+	mkdir -p build/fan
+	for speed in $(FAN_SPEEDS); do \
+		$(IVERILOG) $(IVFLAGS) -I model -s fan_tb -Pfan_tb.REVOLUTIONS_PER_S=$$speed.0 \
+			-Pfan_tb.REVOLUTIONS=$(FAN_REVOLUTIONS) -o build/fan/fan_$$speed.vvp \
+			model/pixel_model.sv model/fan_tb.sv || exit 1; \
+		vvp -n build/fan/fan_$$speed.vvp | tee build/fan/fan_$$speed.log || exit 1; \
+	done
+
+# Place and route the sequencer
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

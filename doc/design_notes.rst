@@ -475,3 +475,58 @@ Width over the block budget
    47.9 um of row length, about 16 um in each of three rows, and the eight met1
    feeds to the right of the rows take another 3.7 um. A fourth channel would
    shorten the rows to about 12 um but needs more feeds and about 3 um more height.
+
+Pixel model
+-----------
+
+These notes come from the model bench (``signoff sim signoff/lervia.toml model``) on
+the extracted pixel.
+
+Trip points moved by the output's history
+   The first measurement ran every ramp in one transient, each starting where the last
+   event had left the pixel. An OFF ramp that began while the amplifier output sat
+   50 mV on the ON side tripped 74 mV above the reset level, against 97 mV from a
+   fresh reset at steady light (tt). Each ramp now starts from its own hold pulse at
+   steady light, as in the threshold bench.
+
+Drift taken out of the trip points
+   The floating node drifts at -15 V/s at ff_hot. Subtracting that drift from the
+   trip points gave 63 mV for ON and 130 mV for OFF, and a model error of 31 %,
+   because the comparators see the drifting output. The drift is now removed only
+   from the gain fit, and the model adds it to the output as the transistors do.
+
+Change amplifier bandwidth
+   With the photoreceptor pole alone, the model's thresholds at 0.5 per ms came out
+   0.011 (ON) and 0.019 (OFF) below the transistors' at tt. The amplifier lags its
+   ideal output by about 11 us, and the OFF comparator decides about 30 us after its
+   trip point. Both are taken from ramps at 0.1 and 1 per ms, and the error fell to
+   1.7 %.
+
+Start-up slower than the transistors
+   A first-order start from the clamp at the small-signal pole settled the 20 pA
+   photoreceptor in about 215 us, so the sequencer bench failed the 0.02 ln settle
+   check when hold fell. From the clamp, the feedback transistor starts with a large
+   overdrive and the transistors settle in 134 us at tt. The model now speeds up its
+   pole by a measured factor until the output first comes within 0.02 ln.
+
+Sequencer
+---------
+
+Reset test without unknown inputs
+   The reset test drove enable and the raw requests only to 0 and 1, and checked two
+   clock edges after the reset was released, so an unknown enable never reached the
+   outputs. A next state written as ``enable_sync ? SETTLE : OFF`` passed it with no
+   unknowns. The test now also drives enable and the raw requests to x and checks the
+   outputs for eight edges, and the same change gives 6 unknowns.
+
+Step of 1.32 read as ln I
+   The first sequencer bench multiplied the light by exp(1.32) instead of 1.32. It now
+   steps by a ratio of 1.32. Its request-in-the-release-wait case uses a separate
+   step of exp(2) once the refractory period has ended, so that the request can rise
+   before armed.
+
+Asynchronous ports in the flow
+   Every port of the sequencer is asynchronous to clk, so each port path is held to
+   a 5 ns bound and has no hold check. rst_n is released without a synchroniser, so
+   enable must be low when the reset is released. Every register then loads its
+   reset value again, and a recovery miss does no harm.

@@ -16,6 +16,7 @@ module reset_test;
     int unknowns = 0;
     int passed = 0;
     int failed = 0;
+    int wrong = 0;
 
     wake_sequencer dut (.*);
 
@@ -23,17 +24,18 @@ module reset_test;
     initial while (running) #500 clk = ~clk;
 
     // Count unknown output bits and check the power-down state
-    task automatic check(input string label);
+    task automatic check(input string label, input bit power_down = 1'b1);
         logic [10:0] outputs;
         int          count;
         outputs = {bias_en, hold, armed, req_on, req_off};
         count = 0;
         foreach (outputs[i]) if ($isunknown(outputs[i])) count++;
         unknowns += count;
-        if (count == 0 && outputs == 11'b01000000000) begin
+        if (count == 0 && (!power_down || outputs == 11'b01000000000)) begin
             passed++;
         end else begin
             failed++;
+            if (count == 0) wrong++;
             $display("  FAIL %s: bias_en=%b hold=%b armed=%b req_on=%b req_off=%b",
                      label, bias_en, hold, armed, req_on, req_off);
         end
@@ -57,18 +59,28 @@ module reset_test;
         #10 check({name, ", reset released"});
         @(posedge clk) #10 check({name, ", first edge"});
         @(posedge clk) #10 check({name, ", second edge"});
+
+        // Follow an unknown enable through both synchroniser stages into the outputs
+        // A known enable that is high wakes the sequencer here, so only unknowns count.
+        for (int edge_count = 3; edge_count <= 8; edge_count++)
+            @(posedge clk) #10 check($sformatf("%s, edge %0d", name, edge_count), 1'b0);
     endtask
 
     initial begin
         // Assert the first reset before any clock edge, where every flip-flop is still x
-        run_case("inputs low", 1, 1'b0, 4'b0000, 4'b0000);
+        run_case("inputs unknown", 1, 1'bx, 4'bxxxx, 4'bxxxx);
+        run_case("inputs low", 1234, 1'b0, 4'b0000, 4'b0000);
         run_case("inputs high", 1234, 1'b1, 4'b1111, 4'b1111);
         run_case("inputs mixed", 1234, 1'b1, 4'b1010, 4'b0101);
         run_case("enable low, requests high", 1234, 1'b0, 4'b1111, 4'b1111);
+        run_case("enable unknown, requests low", 1234, 1'bx, 4'b0000, 4'b0000);
+        run_case("enable low, requests unknown", 1234, 1'b0, 4'bxxxx, 4'bxxxx);
+        run_case("enable high, requests unknown", 1234, 1'b1, 4'bx1x0, 4'b0xx1);
 
+        // Fail the run only on a known wrong value, as the unknowns are the printed figure
         $display("reset_unknowns = %0d", unknowns);
         $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1, "reset test failed");
+        if (wrong != 0) $fatal(1, "reset test failed");
         running = 1'b0;
     end
 

@@ -58,10 +58,24 @@ with the corner where it occurs.
 | Requests at the default and a 10 ns time step (own rows) | equal, none from a dark pixel | equal, none | every corner |
 
 The drawn pixel alone (`signoff run signoff/pixel.toml`) passes DRC and LVS and its
-ON threshold row. The pixel model, the sequencer's self-checking bench and reset
-test and the OpenROAD flow are not built yet. Every row that is not met and every
-part not yet built is listed with its reason in `signoff/pending`, which `.ci/run`
-prints.
+ON threshold row.
+
+The model, logic and flow rows below come from `signoff sim` runs of their benches
+alone (`model` at each corner, `logic` and `flow` once), on the same netlists.
+
+| Row | Limit | Worst | Corner |
+| --- | --- | --- | --- |
+| Model thresholds against the transistors | at most 10 % | 1.8 % | ss_cold |
+| Background activity (stretch, model) | at most 1 Hz | 145 Hz, missed | ff_hot |
+| Refractory period taken into the model (own row) | 10 to 20 us | 11.4 to 18.4 us | ff_hot, ss_cold |
+| Sequencer bench failures | 0 | 0 | |
+| Unknown outputs after reset | 0 | 0 | |
+| Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | 3.12 ns | |
+| Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | 0.166 ns | |
+| Routing and antenna violations | 0 | 0 | |
+
+Every row that is not met and every part not yet built is listed with its reason in
+`signoff/pending`, which `.ci/run` prints.
 
 ## Use
 
@@ -78,6 +92,16 @@ and passive ranges, outside CI (results in `doc/crossings.rst`):
 
     make crossings
 
+Characterise the pixel at typical and refresh the model's parameters in
+`model/pixel_parameters.svh`, run the sequencer's bench and reset test, turn the fan
+over the model array for five revolutions at three speeds, or place and route the
+sequencer:
+
+    make model
+    make logic
+    make fan
+    make flow
+
 Run the measurement tests and the whole sign-off, as CI does:
 
     make check
@@ -90,7 +114,8 @@ Run the measurement tests and the whole sign-off, as CI does:
 | Tool | Use |
 | --- | --- |
 | ngspice 45 | every bench, with XSPICE and d_cosim |
-| Icarus Verilog | the sequencer in co-simulation (`make` compiles it) |
+| Icarus Verilog | the sequencer in co-simulation, its bench and reset test, the pixel model |
+| OpenROAD flow scripts under `FLOW_HOME`, with Yosys and OpenROAD | places and routes the sequencer on `sky130hd` |
 | SKY130 PDK under `PDK_ROOT` | device models and `sky130_fd_sc_hd` |
 | Python 3 with numpy and pytest | event measurements and their tests |
 | Magic | draws the pixel from `layout/pixel.tcl` with the kit's device generators |
@@ -109,7 +134,9 @@ everything that failed is on the pending list.
 | `cells/` | one subcircuit a file: photoreceptor, change amplifier, comparators, handshake, pixel, bias generator, tile |
 | `benches/` | ngspice decks, the photodiode model, the bench reference, receiver and whole-tile rig |
 | `rtl/`, `tb/` | the wake-up sequencer and its reset test |
-| `measure/`, `tests/` | event measurements and their tests; `tests/faults/` holds the planted faults |
+| `model/` | the real-number pixel model, its parameters at typical, the threshold testbench and the fan over an 8 x 8 array |
+| `flow/` | the OpenROAD configuration, constraints and script for the sequencer |
+| `measure/`, `tests/` | event measurements and their tests; `tests/logic/` holds the sequencer's bench and `tests/faults/` the planted faults |
 | `layout/` | the pixel's Magic scripts, one a block, and the planners that wrote two of their tables |
 | `crossings/` | the configuration for `make crossings`, outside CI |
 | `signoff/` | the configurations of the tile and of the drawn pixel, and the pending list |
