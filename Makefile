@@ -8,7 +8,7 @@ MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/lervia.toml
 
-.PHONY: all layout tile test logic model fan check crossings flow clean
+.PHONY: all layout tile test logic model fan sweep check crossings flow clean
 
 all: build/wake_sequencer.vvp
 
@@ -58,12 +58,25 @@ FAN_SPEEDS := 2 10 50
 FAN_REVOLUTIONS := 5
 fan: | build
 	mkdir -p build/fan
-	for speed in $(FAN_SPEEDS); do \
+	@for speed in $(FAN_SPEEDS); do \
 		$(IVERILOG) $(IVFLAGS) -I model -s fan_tb -Pfan_tb.REVOLUTIONS_PER_S=$$speed.0 \
 			-Pfan_tb.REVOLUTIONS=$(FAN_REVOLUTIONS) -o build/fan/fan_$$speed.vvp \
 			model/pixel_model.sv model/fan_tb.sv || exit 1; \
 		vvp -n build/fan/fan_$$speed.vvp | tee build/fan/fan_$$speed.log || exit 1; \
 	done
+
+# Sweep the model's thresholds over the whole photocurrent range at two ramp rates
+SWEEP_BACKGROUNDS := 2e-11 6.3e-11 2e-10 6.3e-10 2e-9 6.3e-9 2e-8 6.3e-8 2e-7
+SWEEP_RATES := 0.5 2.0
+sweep: | build
+	mkdir -p build/sweep
+	@for rate in $(SWEEP_RATES); do for background in $(SWEEP_BACKGROUNDS); do \
+		$(IVERILOG) $(IVFLAGS) -I model -s threshold_tb -Pthreshold_tb.BACKGROUND=$$background \
+			-Pthreshold_tb.RATE_PER_MS=$$rate -o build/sweep/threshold.vvp \
+			model/pixel_model.sv model/threshold_tb.sv || exit 1; \
+		echo "background $$background A, ramp $$rate per ms"; \
+		vvp -n build/sweep/threshold.vvp | grep -E '^model_(on|off) ' || exit 1; \
+	done; done | tee build/sweep/sweep.log
 
 # Place and route the sequencer
 flow:

@@ -36,6 +36,21 @@ Short-channel leakage at ff_hot
    request driver inverter). The stretch row of 5 nA needs long-channel or stacked
    logic in the handshake and comparators.
 
+Power-down leakage of the logic
+   Three changes were simulated on the schematic only (``signoff sim
+   signoff/lervia.toml supply --schematic`` at ff_hot and tt, with ``late_ack`` and
+   ``threshold`` at ff_hot and tt). Nearly all of the 549 nA at ff_hot comes from off
+   minimum-length pfets, which leak 2 nA at 0.42 um width and 21 to 46 nA at 0.84 and
+   1.68 um in the ff model, against femtoamps at 0.5 um. Stacking each such pfet in the
+   handshake and comparators gave 44.5 nA, a sleep-cut hvt supply for the handshake
+   pull-ups that are off in power-down gave 29.9 nA, and 0.5 um pfets throughout gave
+   29.6 nA at ff_hot and 0.50 nA at tt, with the requests, the refractory period and the
+   thresholds unchanged. The rest comes from the change amplifier's supply cut and
+   switch driver (4.9 nA a pixel) and from the bias generator's series switch, which
+   passes the whole 10 nA reference at ff_hot. None of the three reaches 5 nA, and none
+   is drawn: the drawn pixel keeps its minimum-length logic, so the row stays at
+   549 nA.
+
 Change amplifier
 ----------------
 
@@ -475,6 +490,21 @@ Width over the block budget
    47.9 um of row length, about 16 um in each of three rows, and the eight met1
    feeds to the right of the rows take another 3.7 um. A fourth channel would
    shorten the rows to about 12 um but needs more feeds and about 3 um more height.
+
+Floating-node leakage
+   The model bench found the amplifier output drifting toward the ON trip at
+   -15 V/s at ff_hot and -0.17 V/s at tt, so background activity was 145 Hz at ff_hot.
+   The p+ diffusions of the reset switch and its dummy leak from the n-well into fg,
+   256 fA at ff_hot on their drawn areas. They are already drawn at their minimum.
+   Magic's extraction, as signoff runs it, gives the dummy's source the whole fg
+   diffusion (0.61 um2) on top of each terminal's own, 1.7 times the drawn area, so the
+   extracted pixel leaks about 526 fA. An n+ diode of 0.62 x 0.62 um on fg now draws
+   the drawn leakage out again at ff_hot. The extracted pixel then drifts at -7.8 V/s
+   at ff_hot (75 Hz) and -0.10 V/s at tt (1.0 Hz). In a diagnostic deck with the dummy's
+   source at its drawn area, the drift was +0.0006 V/s at ff_hot and -0.05 V/s at tt.
+   The diode's leakage rises faster with temperature than the p+ leakage, so it
+   undercancels when cold. It is sized to the drawn areas rather than the extracted
+   ones, because it would otherwise draw about 270 fA too much from the real pixel.
 
 Pixel model
 -----------

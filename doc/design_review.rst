@@ -74,8 +74,8 @@ Review of the plan
      - step rows in simulation, leakage budget
      - gmin of 1e-15 in ``[spice] options``, and background activity recorded from
        the kit's junction leakage.
-     - ``steps`` at every corner; the floating-node drift of the model bench is not
-       built yet
+     - ``steps`` at every corner, and the floating-node drift (``drift_v_per_s``)
+       and background activity (``ba_rate_hz``) printed by ``model`` at every corner
    * - DR7
      - The photoreceptor's worst phase margin lies where its two poles meet, which can
        fall between whole decades.

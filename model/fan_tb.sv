@@ -4,11 +4,12 @@
 
 module fan_tb;
 
-    // Fan and light: six dark wedges of 30 degrees with 30 degree gaps, axis at the array centre
+    // Fan: six wedges of 60 degrees, white then black densities of 20 to 90 %, axis at the
+    // array centre. A pixel sees five darkening borders (ln 0.22 to 0.69) and one
+    // lightening border (ln 2.30) each revolution.
     parameter real REVOLUTIONS_PER_S = 10.0;
     parameter int  REVOLUTIONS = 1;
     parameter real BACKGROUND = 2.0e-9;
-    parameter real CONTRAST = 2.0;          // light over wedge, ln 0.69
     parameter real LIGHT_STEP_US = 50.0;
     parameter real STEP_NS = 2000.0;
 
@@ -55,39 +56,44 @@ module fan_tb;
         return value;
     endfunction
 
-    // Angle of a point under the rotating fan
+    // Angle of a point on the turning fan: a still pixel meets the wedges in rising order
     function automatic real fan_angle(input real degrees);
-        return wrap(degrees - DEGREES_PER_US * ($realtime / 1.0e3 - START_US));
+        return wrap(degrees + DEGREES_PER_US * ($realtime / 1.0e3 - START_US));
     endfunction
 
-    // A wedge covers [60k, 60k + 30); its leading edge darkens (OFF), its trailing edge lightens (ON)
+    // Share of the light that each wedge passes
+    function automatic real shade(input int wedge);
+        case (wedge)
+            0: return 1.0;
+            1: return 0.8;
+            2: return 0.6;
+            3: return 0.4;
+            4: return 0.2;
+            default: return 0.1;
+        endcase
+    endfunction
+
+    // Count a request against the wedge whose leading border is nearest
     task automatic count(input int index, input logic on);
-        real angle;
-        int  wedge;
+        int wedge;
         if (!counting) begin
             if ($realtime < START_US * 1.0e3) quiet_events++;
             return;
         end
-        angle = fan_angle(pixel_angle[index]);
-        if (on) begin
-            wedge = int'($floor(wrap(angle + 30.0) / 60.0)) % WEDGES;
-            on_events[wedge]++;
-        end else begin
-            wedge = int'($floor(angle / 60.0)) % WEDGES;
-            off_events[wedge]++;
-        end
+        wedge = int'($floor(wrap(fan_angle(pixel_angle[index]) + 30.0) / 60.0)) % WEDGES;
+        if (on) on_events[wedge]++;
+        else off_events[wedge]++;
     endtask
 
-    // Set each pixel's light from the fraction of its area under a wedge
+    // Set each pixel's light from the shades over its area
     task automatic shine();
         for (int i = 0; i < PIXELS; i++) begin
-            int covered;
-            covered = 0;
+            real light;
+            light = 0.0;
             for (int s = 0; s < SAMPLES * SAMPLES; s++)
-                if ($realtime >= START_US * 1.0e3 && wrap(fan_angle(sample_angle[i][s])) < 30.0
-                    + 60.0 * $floor(wrap(fan_angle(sample_angle[i][s])) / 60.0))
-                    covered++;
-            photocurrent[i] = BACKGROUND * (1.0 - (1.0 - 1.0 / CONTRAST) * covered / (SAMPLES * SAMPLES));
+                light += ($realtime < START_US * 1.0e3) ? 1.0
+                         : shade(int'($floor(fan_angle(sample_angle[i][s]) / 60.0)) % WEDGES);
+            photocurrent[i] = BACKGROUND * light / (SAMPLES * SAMPLES);
         end
     endtask
 
@@ -109,8 +115,8 @@ module fan_tb;
             on_events[w] = 0;
             off_events[w] = 0;
         end
-        $display("fan: %0d wedges, contrast %.2f (ln %.3f), %.1f revolutions per second, background %.3g A",
-                 WEDGES, CONTRAST, $ln(CONTRAST), REVOLUTIONS_PER_S, BACKGROUND);
+        $display("fan: %0d wedges of shades 1.0 0.8 0.6 0.4 0.2 0.1, %.1f revolutions per second, background %.3g A",
+                 WEDGES, REVOLUTIONS_PER_S, BACKGROUND);
 
         // Wake the array, then let the fan turn
         #1000 bias_en = 1'b1;

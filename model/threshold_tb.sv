@@ -4,11 +4,12 @@
 
 module threshold_tb;
 
-    localparam real BACKGROUND = 2.0e-9;
-    localparam real RATE_PER_MS = 0.5;
+    parameter real BACKGROUND = 2.0e-9;
+    parameter real RATE_PER_MS = 0.5;
     localparam real SPAN = 0.3;
     localparam real UP_US = 300.0;
     localparam real DOWN_US = 1300.0;
+    localparam int  RAMP_STEPS = int'(SPAN / RATE_PER_MS * 1000.0);
 
     real  photocurrent = BACKGROUND;
     logic bias_en = 1'b1;
@@ -40,9 +41,9 @@ module threshold_tb;
             end
             begin
                 #(UP_US * 1e3);
-                repeat (600) #1000 photocurrent *= $exp(SPAN / 600.0);
-                #(DOWN_US * 1e3 - UP_US * 1e3 - 600_000);
-                repeat (600) #1000 photocurrent *= $exp(-SPAN / 600.0);
+                repeat (RAMP_STEPS) #1000 photocurrent *= $exp(SPAN / RAMP_STEPS);
+                #(DOWN_US * 1e3 - UP_US * 1e3 - RAMP_STEPS * 1000.0);
+                repeat (RAMP_STEPS) #1000 photocurrent *= $exp(-SPAN / RAMP_STEPS);
             end
         join
         #100_000;
