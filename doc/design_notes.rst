@@ -506,6 +506,17 @@ Floating-node leakage
    undercancels when cold. It is sized to the drawn areas rather than the extracted
    ones, because it would otherwise draw about 270 fA too much from the real pixel.
 
+Switch in its own n-well
+   A separate n-well on ``out`` for the reset switch and its dummy was tried on the
+   extracted pixel and not kept. It removes the reverse bias on the fg diffusions, but
+   the ON swing of ``out`` (about 100 mV below fg at the trip) forward-biases them. At
+   ff_hot the junctions then pass about 5.7 pA, the model bench found no ON decision
+   on its slow ramp, and threshold_on reached 0.291. At tt the junction capacitance
+   across C2 lowered the gain from 18.6 to 17.3, and the switch's new body moved
+   reset_injection to +0.013 to +0.017 at every corner (``late_ack``). The switch stays
+   in the vdda well with the n+ diode. A well held within about 10 mV of fg would need
+   a follower of fg, which was not tried.
+
 Pixel model
 -----------
 

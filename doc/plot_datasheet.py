@@ -62,6 +62,12 @@ def need(values, name, where):
     return values[name]
 
 
+def save(fig, out):
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+
+
 # Photoreceptor DC transfer at each corner
 def plot_dc(run, label, out):
     fig, axis = plt.subplots(figsize=(5.5, 3.6))
@@ -74,9 +80,7 @@ def plot_dc(run, label, out):
     axis.set_title(f"Photoreceptor DC transfer, {label}", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
+    save(fig, out)
 
 
 # Photoreceptor response to a step of 1.32 at three backgrounds
@@ -100,9 +104,7 @@ def plot_steps(run, label, out):
                    fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
+    save(fig, out)
 
 
 # Thresholds of the mismatch samples at tt
@@ -134,9 +136,7 @@ def plot_histogram(run, label, out):
     axis.set_ylabel(f"samples of {len(folders)}")
     axis.set_title(f"Threshold mismatch at tt, 2 nA, {label}", fontsize=9)
     axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
+    save(fig, out)
 
 
 # Events per wedge of the fan for each polarity and corner
@@ -159,9 +159,7 @@ def plot_fan(run, label, out):
     axis.set_title(f"Fan of six wedges, shades 1.0 to 0.1, 10 rev/s, 2 nA, 8 x 8 model array\n{label}",
                    fontsize=9)
     axis.legend(fontsize=7, ncol=3)
-    fig.tight_layout()
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
+    save(fig, out)
 
 
 def main():
