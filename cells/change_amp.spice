@@ -44,10 +44,6 @@ XMC out vpr ncas vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * pixel.
 XMR fg gate out vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMRD fg rstbb fg vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
-* The p+ diffusions on fg leak into it from the well, about 260 fA at ff_hot, and the
-* output drifted toward the ON trip. This n+ diode is sized to draw the same current
-* at ff_hot. Its leakage rises faster with temperature, so it undercancels when cold.
-XDC vss fg sky130_fd_pr__diode_pw2nd_05v5 area=0.3844 perim=2.48
 
 * switch drive
 * Square up the refractory ramp, so the switch stays closed until rstb crosses

@@ -493,18 +493,24 @@ Width over the block budget
 
 Floating-node leakage
    The model bench found the amplifier output drifting toward the ON trip at
-   -15 V/s at ff_hot and -0.17 V/s at tt, so background activity was 145 Hz at ff_hot.
+   -15 V/s at ff_hot and -0.17 V/s at tt, so background activity is 145 Hz at ff_hot.
    The p+ diffusions of the reset switch and its dummy leak from the n-well into fg,
-   256 fA at ff_hot on their drawn areas. They are already drawn at their minimum.
+   256 fA at ff_hot on their drawn areas, and they are already drawn at their minimum.
    Magic's extraction, as signoff runs it, gives the dummy's source the whole fg
    diffusion (0.61 um2) on top of each terminal's own, 1.7 times the drawn area, so the
-   extracted pixel leaks about 526 fA. An n+ diode of 0.62 x 0.62 um on fg now draws
-   the drawn leakage out again at ff_hot. The extracted pixel then drifts at -7.8 V/s
-   at ff_hot (75 Hz) and -0.10 V/s at tt (1.0 Hz). In a diagnostic deck with the dummy's
-   source at its drawn area, the drift was +0.0006 V/s at ff_hot and -0.05 V/s at tt.
-   The diode's leakage rises faster with temperature than the p+ leakage, so it
-   undercancels when cold. It is sized to the drawn areas rather than the extracted
-   ones, because it would otherwise draw about 270 fA too much from the real pixel.
+   extracted pixel leaks about 526 fA.
+
+Compensating diode
+   An n+ diode of 0.62 x 0.62 um on fg, sized to draw the drawn leakage out again at
+   ff_hot, brought the extracted pixel to -7.8 V/s at ff_hot (75 Hz) and -0.10 V/s at
+   tt, with DRC, LVS, the thresholds and ``late_ack`` unchanged. In a diagnostic deck
+   with the dummy's source at its drawn area the drift was +0.0006 V/s at ff_hot. In the
+   whole sign-off run, though, the tile's 20 pA pixel at ff_hot gave 3 ON and 3 OFF
+   requests a ramp instead of 4. The leakage had been adding about 10 mV toward the ON
+   trip over each 1.3 ms between events, and without it the fourth ON request fell
+   after the end of the ramp. The diode was removed. That pixel sees a ramp of only 0.92
+   in ln I because of the dark current, and needs a lower ON threshold at ff_hot before
+   the leakage can be cancelled.
 
 Switch in its own n-well
    A separate n-well on ``out`` for the reset switch and its dummy was tried on the
@@ -514,8 +520,8 @@ Switch in its own n-well
    on its slow ramp, and threshold_on reached 0.291. At tt the junction capacitance
    across C2 lowered the gain from 18.6 to 17.3, and the switch's new body moved
    reset_injection to +0.013 to +0.017 at every corner (``late_ack``). The switch stays
-   in the vdda well with the n+ diode. A well held within about 10 mV of fg would need
-   a follower of fg, which was not tried.
+   in the vdda well. A well held within about 10 mV of fg would need a follower of fg,
+   which was not tried.
 
 Pixel model
 -----------
