@@ -556,6 +556,11 @@ Start-up slower than the transistors
    overdrive and the transistors settle in 134 us at tt. The model now speeds up its
    pole by a measured factor until the output first comes within 0.02 ln.
 
+Fan shades in Icarus
+   The fan's six shades were first written as an unpacked array parameter, which
+   Icarus 13 refuses ("unpacked array parameters are not supported yet"). They are now
+   returned by a small function.
+
 Sequencer
 ---------
 
