@@ -26,7 +26,7 @@ build/layout/pixel.gds: $(wildcard layout/*.tcl) | build
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pixel.tcl < /dev/null
 
 # Run the whole tile at typical
-tile: all
+tile: all layout
 	$(SIGNOFF) sim $(CONFIG) tile --corner tt
 
 # Run the measurement tests
@@ -45,7 +45,7 @@ check: all layout test
 # Run each block's shortest bench at the crossings, outside CI
 CROSSING_BENCHES := pr_loop ca_loop threshold late_ack supply wakeup
 CROSSING_CORNERS := ff_hot_low,ss_cold_high,ff_rc_high,ss_rc_low
-crossings: all
+crossings: all layout
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings
 
 # Characterise the pixel at typical and refresh the model's committed parameters
