@@ -26,24 +26,29 @@ XC1_20 fg in sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC2 fg out sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * inverting stage
-* input pfet: two 2/2 units, the comparator pfet geometry, so the mirror ratios alone set the thresholds
+* input pfet: three 2/2 units, the comparator pfet geometry, so the mirror ratios alone set the thresholds
 XMP1 out fg samp vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 out fg samp vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sink: two bias units, 10 nA
+XMP3 out fg samp vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink: two bias units, 30 nA, twice the old density in each input unit
+* The diode-connected amplifier must restore the floating node within the refractory
+* period after a 1 us acknowledge. At 10 nA it settled with about 8 us and left the
+* output 15 to 21 mV past its reset level.
 XMN1 ncas vdiff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 ncas vdiff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode on vpr, one pfet Vgs below vdda: a plain sink held the gain near 140, the cascode gives about 900
 XMC out vpr ncas vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset switch
-* Twice the minimum width, with a dummy on the floating node driven from the opposite
-* phase. The squared drive alone shifted the output by 0.022 in ln I at ff_hot.
-* The dummy is 0.64 um wide rather than half the switch. The switch opens slowly
-* against the high-impedance output, so more than half of its channel charge lands
-* on the floating node. A half-width dummy left -0.017 in ln I at ff_hot on the drawn
-* pixel.
-XMR fg gate out vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMRD fg rstbb fg vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+* Its p+ drain is the only diffusion on the floating node. At the minimum width the
+* cancelling nfet below outweighed it by about 0.008 in ln I at every corner.
+XMR fg gate out vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+* Cancel the switch's injection with an nfet gate on the floating node over a channel
+* driven from the opposite phase. Its channel charge follows the floating node's level
+* as the switch's does, which a pfet gate there did not (-0.023 in ln I at ff_hot). A dummy switch with both ends on the floating node
+* would do the same, but Magic extracts such a device with the node's whole diffusion
+* again.
+XMQ rstbb fg rstbb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * switch drive
 * Square up the refractory ramp, so the switch stays closed until rstb crosses
@@ -53,11 +58,13 @@ XMRD fg rstbb fg vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1
 * long channel: little crossover current while rstb ramps
 XMD1 rstbb rstb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD2 rstbb rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3 gate rstbb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* hvt: off in power-down with gate held low
+XMD3 gate rstbb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD4 gate rstbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * power-down level
-XMCA samp sleep vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* hvt: a 0.15 um pfet leaks about 24 nA here at ff_hot
+XMCA samp sleep vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * Pull the output and, through the closed reset, the floating node to vss while asleep.
 * On waking, the input pfet then charges them up to the reset level within microseconds.
 * From vdda the sink alone took over 180 us to bring them down at ss_cold. The input pfet

@@ -30,6 +30,9 @@ namespace eval change_amp {
         p064   {1.58 0.57 1.01 0.795 0.79 1.435}
         p042   {1.58 0.57 1.01 0.685 0.79 1.215}
         p042l1 {2.43 0.57 1.86 0.685 1.215 1.215}
+        n042p  {1.58 0.57 1.01 0.995 0.79 0.51}
+        h084   {1.58 0.57 1.01 0.895 0.79 1.635}
+        h042   {1.58 0.57 1.01 0.685 0.79 1.215}
         n14    {5.43 0.57 4.86 1.285 2.715 0.51}
         n21    {2.43 0.57 1.86 1.785 1.215 0.51}
         n042l1 {2.43 0.57 1.86 0.995 1.215 0.51}
@@ -96,8 +99,22 @@ proc change_amp_transistor {name kind x terminals} {
     upvar 1 stubs stubs ties ties
 
     lassign $::change_amp::shapes($kind) width ax bx sy gx gy
-    set pfet [string equal [string index $kind 0] p]
-    if {$pfet} {
+    set pfet [expr {[string index $kind 0] in {p h}}]
+    set strip_channel middle
+    set gate_channel [expr {$pfet ? "top" : "bottom"}]
+    if {$kind eq "n042p"} {
+        # An nfet in a gap of the pfet well, with its gate led down to the middle
+        # channel and its strips up to the top one
+        set y $::change_amp::row_p
+        set generator sky130_fd_pr__nfet_01v8
+        set gate_contacts {topc 0 botc 1}
+        set strip_channel top
+        set gate_channel middle
+    } elseif {[string index $kind 0] eq "h"} {
+        set y $::change_amp::row_p
+        set generator sky130_fd_pr__pfet_01v8_hvt
+        set gate_contacts {topc 1 botc 0}
+    } elseif {$pfet} {
         set y $::change_amp::row_p
         set generator sky130_fd_pr__pfet_01v8
         set gate_contacts {topc 1 botc 0}
@@ -111,6 +128,9 @@ proc change_amp_transistor {name kind x terminals} {
         p084   {set parameters {w 0.84 l 0.15}}
         p064   {set parameters {w 0.64 l 0.15}}
         p042   {set parameters {w 0.42 l 0.15}}
+        n042p  {set parameters {w 0.42 l 0.15}}
+        h084   {set parameters {w 0.84 l 0.15}}
+        h042   {set parameters {w 0.42 l 0.15}}
         p042l1 {set parameters {w 0.42 l 1}}
         n14    {set parameters {w 1 l 4}}
         n21    {set parameters {w 2 l 1}}
@@ -120,8 +140,11 @@ proc change_amp_transistor {name kind x terminals} {
     change_amp_place $name $generator $x $y [concat $parameters {nf 1 guard 1} $gate_contacts]
 
     # Note the ring ties to the rail below it
-    foreach offset [list 0.3 [expr {$width / 2.0}] [expr {$width - 0.3}]] {
-        lappend ties [list [expr {$x + $offset}] $y]
+    # The nfet in the pfet row sits on the vdda rail, so its ring meets the substrate only.
+    if {$kind ne "n042p"} {
+        foreach offset [list 0.3 [expr {$width / 2.0}] [expr {$width - 0.3}]] {
+            lappend ties [list [expr {$x + $offset}] $y]
+        }
     }
 
     lassign $terminals a b g
@@ -140,15 +163,15 @@ proc change_amp_transistor {name kind x terminals} {
             continue
         }
         if {$net in $::change_amp::shielded} {
-            lappend stubs [list middle $net $tx $ty metal1]
+            lappend stubs [list $strip_channel $net $tx $ty metal1]
         } else {
             change_amp_via1 $tx $ty
-            lappend stubs [list middle $net $tx $ty metal2]
+            lappend stubs [list $strip_channel $net $tx $ty metal2]
         }
     }
     set tx [expr {$x + $gx}]
     set ty [expr {$y + $gy}]
-    set channel [expr {$pfet ? "top" : "bottom"}]
+    set channel $gate_channel
     if {$g in $::change_amp::shielded} {
         lappend stubs [list $channel $g $tx $ty metal1]
     } else {
@@ -224,19 +247,21 @@ proc draw_change_amp {} {
     change_amp_transistor XMN2 n14    19.97 {tie ncas vdiff}
     change_amp_transistor XMC  n21    26.0  {ncas out vpr}
 
-    # Place the pfet row with the input pair at the right edge
+    # Place the pfet row with the input pfets at the right
     change_amp_transistor XMD1 p042l1 5.3   {tie rstbb rstb}
-    change_amp_transistor XMD3 p042   8.73  {tie gate rstbb}
-    change_amp_transistor XMRD p064   10.91 {fg fg rstbb}
-    change_amp_transistor XMR  p084   13.49 {out fg gate}
-    change_amp_transistor XMCA p084   16.07 {tie samp sleep}
+    change_amp_transistor XMD3 h042   8.73  {tie gate rstbb}
+    change_amp_transistor XMQ  n042p  11.2  {rstbb rstbb fg}
+    change_amp_transistor XMR  p064   13.49 {out fg gate}
+    change_amp_transistor XMCA h084   16.07 {tie samp sleep}
+    change_amp_transistor XMP3 p22    20.35 {samp out fg}
     change_amp_transistor XMP1 p22    24.26 {samp out fg}
     change_amp_transistor XMP2 p22    28.17 {samp out fg}
 
     # Merge the pfet wells, because the gaps are below the well spacing
-    change_amp_rect nwell [expr {5.3 - 0.265}] [expr {$yp - 0.265}] [expr {31.6 + 0.265}] [expr {$yp + 1.995}]
-    change_amp_rect nwell 15.0 [expr {$yp + 1.9}] 16.2 [expr {$yp + 2.415}]
-    change_amp_rect nwell 11.5 [expr {$yp + 1.9}] 13.8 [expr {$yp + 2.415}]
+    # Leave a gap in the well for the cancelling nfet
+    change_amp_rect nwell [expr {5.3 - 0.265}] [expr {$yp - 0.265}] 10.6 [expr {$yp + 1.995}]
+    change_amp_rect nwell 13.2 [expr {$yp - 0.265}] [expr {31.6 + 0.265}] [expr {$yp + 1.995}]
+    change_amp_rect nwell 13.2 [expr {$yp + 1.9}] 16.2 [expr {$yp + 2.415}]
 
     # Place the capacitor array with C2 at the centre
     # Dummies fill only the four corners. A full ring would need about 43 x 33 um, because every
