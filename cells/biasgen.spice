@@ -1,15 +1,19 @@
 * Mirror bias generator
 .subckt biasgen vdda vss iref bias_en vpr vsf vdiff von voff vrefr sleep
 * power-down control
-XMI1 sleep bias_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMI2 sleep bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* half-micron: whichever device is off leaks a few pA instead of nanoamps at ff_hot
+XMI1 sleep bias_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMI2 sleep bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * master diode
 * Every mirror uses the same 1/4 unit, repeated, because the kit's width bins give
 * a 2/4 pfet no more current than a 1/4 one. iref draws 10 nA out of the pin.
 XMM vpr vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * series switch: no reference current in power-down
-XMSW iref sleep vpr vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* An nfet on bias_en, whose source follows the pin down until it passes the reference.
+* A pfet's source is held at vpr, 0.8 V below its n-well, so a long one passed only
+* 3.2 nA at tt, and a minimum-length one leaked the whole reference in power-down.
+XMSW vpr bias_en iref vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pfet branches, 10 nA a unit
 XBSF vsf vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -10,103 +10,103 @@ set handshake_devices {
     {XMR2 nfet_01v8 0.42 1 A_N 2.975 rdyb rstb vss}
     {XMC3 nfet_01v8 0.42 0.15 A_N 4.900 clrb ack vss}
     {XMC4 nfet_01v8 0.42 0.15 A_N 6.400 clrb hold vss}
-    {XMC6 nfet_01v8 0.42 0.15 A_N 7.900 clr clrb vss}
-    {XMR4 nfet_01v8 0.42 0.15 A_N 9.400 rdy rdyb vss}
-    {XMR6 nfet_01v8 0.42 0.15 A_N 10.900 clear rdy vss}
-    {XMR8 nfet_01v8 0.42 0.15 A_N 12.400 clearb clear vss}
-    {XNB3 nfet_01v8 0.42 0.15 A_N 13.900 nref hold vss}
-    {XNB2 nfet_01v8 1 4 A_N 16.865 nref nref vss}
-    {XFK4 nfet_01v8 1 4 A_N 21.755 loff_j nref vss}
-    {XDN1 nfet_01v8 0.84 0.15 A_N 25.180 req_on ronb vss}
-    {XDN2 nfet_01v8 0.84 0.15 A_N 26.680 req_off roffb vss}
+    {XMC6 nfet_01v8 0.42 0.6 A_N 7.665 vss clrb clr}
+    {XMR4 nfet_01v8 0.42 0.15 A_N 9.390 rdy rdyb vss}
+    {XMR6 nfet_01v8 0.42 0.6 A_N 10.655 clear rdy vss}
+    {XMR8 nfet_01v8 0.42 0.15 A_N 12.380 clearb clear vss}
+    {XNB3 nfet_01v8 0.42 0.15 A_N 13.880 nref hold vss}
+    {XNB2 nfet_01v8 1 4 A_N 16.845 nref nref vss}
+    {XFK4 nfet_01v8 1 4 A_N 21.735 loff_j nref vss}
+    {XDN1 nfet_01v8 0.84 0.15 A_N 25.160 req_on ronb vss}
+    {XDN2 nfet_01v8 0.84 0.15 A_N 26.660 req_off roffb vss}
     {XMS4 pfet_01v8 0.42 2 A_P 1.975 vdda rstb vdda}
     {XMR1 pfet_01v8 0.42 1 A_P 4.365 rdyb rstb vdda}
-    {XMS2 pfet_01v8 0.42 0.15 A_P 6.290 rstb clr sm}
-    {XMS5 pfet_01v8 0.42 0.15 A_P 7.790 sm clrb vdda}
-    {XMS3 pfet_01v8 1 4 A_P 10.755 sm vrefr vdda}
-    {XMC1 pfet_01v8 0.84 0.15 A_P 14.180 clrb_m ack vdda}
-    {XMC2 pfet_01v8 0.84 0.15 A_P 15.680 clrb hold clrb_m}
-    {XMC5 pfet_01v8 0.84 0.15 A_P 17.180 clr clrb vdda}
-    {XMR3 pfet_01v8 0.42 0.15 A_P 18.680 rdy rdyb vdda}
-    {XMR5 pfet_01v8 0.42 0.15 A_P 20.180 clear rdy vdda}
-    {XMR7 pfet_01v8 0.42 0.15 A_P 21.680 clearb clear vdda}
-    {XNB1 pfet_01v8 1 4 A_P 24.645 nref vrefr vdda}
-    {XDP1 pfet_01v8 1.68 0.15 A_P 28.070 req_on ronb vdda}
-    {XDP2 pfet_01v8 1.68 0.15 A_P 29.570 req_off roffb vdda}
+    {XMS2 pfet_01v8 0.42 0.6 A_P 6.055 rstb clr sm}
+    {XMS5 pfet_01v8 0.42 0.15 A_P 7.780 sm clrb vdda}
+    {XMS3 pfet_01v8 1 4 A_P 10.745 sm vrefr vdda}
+    {XMC1 pfet_01v8 0.84 0.6 A_P 13.935 clrb_m ack vdda}
+    {XMC2 pfet_01v8 0.84 0.6 A_P 15.425 clrb hold clrb_m}
+    {XMC5 pfet_01v8 0.84 0.15 A_P 17.150 clr clrb vdda}
+    {XMR3 pfet_01v8 0.42 0.6 A_P 18.415 rdy rdyb vdda}
+    {XMR5 pfet_01v8 0.42 0.15 A_P 20.140 clear rdy vdda}
+    {XMR7 pfet_01v8 0.42 0.6 A_P 21.405 clearb clear vdda}
+    {XNB1 pfet_01v8 1 4 A_P 24.595 nref vrefr vdda}
+    {XDP1 pfet_01v8 1.68 0.6 A_P 27.785 req_on ronb vdda}
+    {XDP2 pfet_01v8 1.68 0.6 A_P 29.275 req_off roffb vdda}
     {XLC2 pfet_01v8 1 2 B_P 1.975 vdda lon_b vdda}
     {XLP1 pfet_01v8 0.42 1 B_P 4.365 lon_b clearb vdda}
     {XLK1 pfet_01v8 1 4 B_P 7.755 lon_k vrefr vdda}
     {XLK2 pfet_01v8 0.42 1 B_P 11.145 lon_b ron lon_k}
-    {XLP4 pfet_01v8 0.42 0.15 B_P 13.070 ron lon_b vdda}
-    {XLP5 pfet_01v8 0.42 0.15 B_P 14.570 ronb ron vdda}
-    {XFP1 pfet_01v8 0.42 1 B_P 16.035 loff_b clearb vdda}
-    {XFK1 pfet_01v8 1 4 B_P 19.425 loff_k vrefr vdda}
-    {XFK2 pfet_01v8 0.42 1 B_P 22.815 loff_b roff loff_k}
-    {XFC2 pfet_01v8 1 2 B_P 25.205 vdda loff_b vdda}
-    {XFP4 pfet_01v8 0.42 0.15 B_P 27.630 roff loff_b vdda}
-    {XFP5 pfet_01v8 0.42 0.15 B_P 29.130 roffb roff vdda}
+    {XLP4 pfet_01v8 0.42 0.6 B_P 12.835 ron lon_b vdda}
+    {XLP5 pfet_01v8 0.42 0.15 B_P 14.560 ronb ron vdda}
+    {XFP1 pfet_01v8 0.42 1 B_P 16.025 loff_b clearb vdda}
+    {XFK1 pfet_01v8 1 4 B_P 19.415 loff_k vrefr vdda}
+    {XFK2 pfet_01v8 0.42 1 B_P 22.805 loff_b roff loff_k}
+    {XFC2 pfet_01v8 1 2 B_P 25.195 vdda loff_b vdda}
+    {XFP4 pfet_01v8 0.42 0.6 B_P 27.385 vdda loff_b roff}
+    {XFP5 pfet_01v8 0.42 0.15 B_P 29.110 roffb roff vdda}
     {XLC1 nfet_01v8 1 2 B_N 1.975 vss lon_b vss}
     {XLN1 nfet_01v8 0.42 0.15 B_N 4.400 lon_b on lon_1}
     {XLN2 nfet_01v8 0.42 0.15 B_N 5.900 lon_1 loff_b lon_2}
-    {XLN3 nfet_01v8 0.42 0.15 B_N 7.400 lon_2 rdy vss}
-    {XLK3 nfet_01v8 0.42 1 B_N 8.865 lon_b ron lon_j}
-    {XLK4 nfet_01v8 1 4 B_N 12.255 lon_j nref vss}
-    {XLN4 nfet_01v8 0.42 0.15 B_N 15.680 ron lon_b vss}
-    {XLN5 nfet_01v8 0.42 0.15 B_N 17.180 ronb ron vss}
-    {XFC1 nfet_01v8 1 2 B_N 19.145 vss loff_b vss}
-    {XFN1 nfet_01v8 0.42 0.15 B_N 21.570 loff_b off loff_1}
-    {XFN2 nfet_01v8 0.42 0.15 B_N 23.070 loff_1 lon_b loff_2}
-    {XFN3 nfet_01v8 0.42 0.15 B_N 24.570 loff_2 rdy vss}
-    {XFK3 nfet_01v8 0.42 1 B_N 26.035 loff_b roff loff_j}
-    {XFN4 nfet_01v8 0.42 0.15 B_N 27.960 roff loff_b vss}
-    {XFN5 nfet_01v8 0.42 0.15 B_N 29.460 roffb roff vss}
+    {XLN3 nfet_01v8 0.42 0.6 B_N 7.165 lon_2 rdy vss}
+    {XLK3 nfet_01v8 0.42 1 B_N 8.855 lon_b ron lon_j}
+    {XLK4 nfet_01v8 1 4 B_N 12.245 lon_j nref vss}
+    {XLN4 nfet_01v8 0.42 0.15 B_N 15.670 ron lon_b vss}
+    {XLN5 nfet_01v8 0.42 0.6 B_N 16.935 ronb ron vss}
+    {XFC1 nfet_01v8 1 2 B_N 19.125 vss loff_b vss}
+    {XFN1 nfet_01v8 0.42 0.15 B_N 21.550 loff_b off loff_1}
+    {XFN2 nfet_01v8 0.42 0.15 B_N 23.050 loff_1 lon_b loff_2}
+    {XFN3 nfet_01v8 0.42 0.6 B_N 24.315 loff_2 rdy vss}
+    {XFK3 nfet_01v8 0.42 1 B_N 26.005 loff_b roff loff_j}
+    {XFN4 nfet_01v8 0.42 0.15 B_N 27.930 roff loff_b vss}
+    {XFN5 nfet_01v8 0.42 0.6 B_N 29.195 vss roff roffb}
 }
 set handshake_tracks {
-    {A rstb 0 0.000 6.230}
-    {A roffb 0 25.840 32.670}
-    {A clrb_m 0 13.800 16.060}
-    {A ack 1 0.000 13.660}
-    {A ronb 1 24.340 33.150}
-    {A rdy 2 9.020 32.190}
-    {A sm 2 6.350 8.770}
+    {A rstb 0 0.000 5.770}
+    {A roffb 0 25.820 32.600}
+    {A sm 0 6.340 8.760}
+    {A clrb_m 0 13.330 16.030}
+    {A ack 1 0.000 14.095}
+    {A ronb 1 24.320 33.080}
+    {A rdyb 2 2.170 18.575}
     {A vrefr 2 0.000 0.650}
-    {A clr 3 0.670 17.120}
-    {A rdyb 4 2.170 18.160}
-    {A hold 5 0.000 15.160}
-    {A req_on 5 24.800 34.450}
-    {A clrb 6 4.520 16.660}
-    {A req_off 6 26.300 34.450}
-    {A clear 7 10.520 21.160}
-    {A clearb 8 12.020 30.750}
-    {A nref 9 13.520 31.710}
-    {A loff_j 10 19.450 31.230}
-    {B off 0 0.000 21.050}
-    {B loff_1 0 21.630 23.010}
-    {B loff_j 0 26.520 31.230}
+    {A clr 3 0.670 17.090}
+    {A clrb 4 4.520 16.630}
+    {A hold 5 0.000 15.585}
+    {A req_on 5 24.780 34.450}
+    {A clear 6 10.050 21.565}
+    {A req_off 6 26.280 34.450}
+    {A rdy 7 9.010 32.120}
+    {A clearb 8 12.000 30.680}
+    {A nref 9 13.500 31.640}
+    {A loff_j 10 19.430 31.160}
+    {B off 0 0.000 21.030}
+    {B loff_1 0 21.610 22.990}
+    {B loff_j 0 26.490 31.160}
     {B on 1 0.000 3.880}
     {B lon_1 1 4.460 5.840}
-    {B rdy 1 6.560 32.190}
-    {B ron 2 8.705 16.660}
-    {B lon_2 2 5.960 7.340}
-    {B loff_2 2 23.130 24.510}
-    {B lon_j 3 9.350 10.270}
-    {B nref 3 12.095 31.710}
-    {B lon_b 4 1.815 22.550}
-    {B clearb 5 4.205 30.750}
-    {B loff_b 6 5.060 27.440}
+    {B rdy 1 7.005 32.120}
+    {B lon_b 2 1.815 22.530}
+    {B loff_2 2 23.110 24.030}
+    {B clearb 3 4.205 30.680}
+    {B lon_2 4 5.960 6.880}
+    {B lon_j 4 9.340 10.260}
+    {B nref 4 12.085 31.640}
+    {B ron 5 8.695 17.095}
+    {B roff 5 22.645 29.355}
+    {B loff_b 6 5.060 27.545}
+    {B roffb 6 28.730 32.600}
     {B lon_k 7 5.450 11.950}
-    {B ronb 7 14.190 33.150}
-    {B loff_k 8 17.120 23.620}
-    {B roff 9 22.655 28.940}
-    {B roffb 10 28.750 32.670}
+    {B ronb 7 14.180 33.080}
+    {B loff_k 8 17.110 23.610}
 }
 set handshake_feeds {
-    {clearb 30.590}
-    {loff_j 31.070}
-    {nref 31.550}
-    {rdy 32.030}
-    {roffb 32.510}
-    {ronb 32.990}
+    {clearb 30.520}
+    {loff_j 31.000}
+    {nref 31.480}
+    {rdy 31.960}
+    {roffb 32.440}
+    {ronb 32.920}
 }
 set handshake_channels {A 11 B 12}
 set handshake_riser {vrefr 0.450}

@@ -36,7 +36,10 @@ rail = {'A_N': 'vss', 'B_N': 'vss', 'A_P': 'vdda', 'B_P': 'vdda'}
 # channel: (row above, row below)
 channels = {'A': ('A_P', 'A_N'), 'B': ('B_N', 'B_P')}
 ports = 'on off ack hold vrefr req_on req_off rstb'.split()
-flip = set()
+# Mirror these so that the centred gates of the half-micron devices do not face a
+# stub whose net must lie above theirs, which left no order for channel A's clr and
+# clrb or channel B's roff and roffb.
+flip = {'XMC6', 'XFP4', 'XFN5'}
 
 placed = {}
 stubs = {'A': [], 'B': []}   # (x, net, side) side 'top' or 'bot'
