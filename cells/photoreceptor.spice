@@ -1,8 +1,17 @@
 * Photoreceptor
 .subckt photoreceptor vdda vss pd out vpr vsf sleep
 * feedback transistor
-* wide, so it stays in weak inversion at 200 nA
-XMFB vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Eight fingers of 5/0.5 keep it near weak inversion at 200 nA (4/1 gave a slope 18 %
+* steeper there than at 2 nA). A wider one costs more pd junction leakage at ff_hot.
+* The photodiode node takes the four inner diffusions, each shared by two fingers.
+XMFB1 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=0.725 pd=10.58 ps=5.29
+XMFB2 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XMFB3 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XMFB4 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XMFB5 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XMFB6 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XMFB7 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XMFB8 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=0.725 pd=10.58 ps=5.29
 
 * amplifier
 * minimum length: DIBL holds the loop gain near 20
@@ -13,12 +22,10 @@ XML2 feedback vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 
 * loop compensation
 * A current-source load cannot give a loop gain as low as 4, so the loop is damped instead.
-* The Miller capacitor (about 14 fF) acts like a loop gain near 4 where the photodiode pole
-* is slow, and the output capacitor (about 170 fF) makes the amplifier pole dominant where
-* it is fast. A larger Miller capacitor slows settling at 20 pA.
-* The drawn capacitor's plate edges add about 2.3 fF in extraction, so the device is
-* drawn smaller than the 14 fF it stands for.
-XCM feedback pd sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+* The feedback transistor's own gate overlap (about 10 fF) is the Miller capacitor, which
+* acts like a loop gain near 4 where the photodiode pole is slow. The output capacitor
+* (about 170 fF) makes the amplifier pole dominant where it is fast. More Miller
+* capacitance slows the photoreceptor at 20 pA.
 XCO feedback vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * source follower
@@ -27,8 +34,9 @@ XMSF vdda feedback out vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 XMSK out vsf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down pull-downs
-* long channel on the photodiode node: little leakage at the hot corner
-XMS1 pd sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A 0.42/1 pull-down on the photodiode node leaked 1.4 pA at ff_hot, which acts as dark
+* current. At 4 um it leaks 0.56 pA.
+XMS1 pd sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 feedback sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS3 out sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

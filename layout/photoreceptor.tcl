@@ -6,14 +6,17 @@
 # a tap ring whose left side carries a metal1 strip.
 set photoreceptor_devices {
     xml  pfet 1    4    2  vdda     feedback vpr      5.125 4.86  1.13  vdda
-    xmfb nfet 4    1    1  pd       vdda     feedback 1.425 1.215 2.605 vss
     xma  nfet 1    0.15 1  vss      feedback pd       1.0   0.79  1.105 vss
     xmsf nfet 1    1    1  out      vdda     feedback 1.425 1.215 1.105 vss
     xmsk nfet 1    4    1  vss      out      vsf      2.925 2.715 1.105 vss
-    xms1 nfet 0.42 1    1  vss      pd       sleep    1.425 1.215 0.815 vss
+    xms1 nfet 0.42 4    1  vss      pd       sleep    2.925 2.715 0.815 vss
     xms2 nfet 0.42 0.15 1  vss      feedback sleep    1.0   0.79  0.815 vss
     xms3 nfet 0.42 0.15 1  vss      out      sleep    1.0   0.79  0.815 vss
 }
+
+# Feedback transistor above the top tracks: eight fingers of 5/0.5, centre, finger pitch
+# The photodiode node takes the odd diffusions, which lie inside and are shared.
+set photoreceptor_feedback {x 20.0 y 9.6 w 5 l 0.5 nf 8 pitch 0.79}
 
 # Routing tracks in metal2: above the row for sources, drains and taps, below for gates
 # The photodiode tracks lie between supply or bias tracks. Beside the feedback or the
@@ -70,6 +73,55 @@ proc photoreceptor_rise {x y track} {
     photoreceptor_via2 $x $track
 }
 
+# Metal3 from a metal2 point down to a metal2 track
+proc photoreceptor_riser {x y track} {
+    photoreceptor_rect metal3 [expr {$x - 0.2}] [expr {$track - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    photoreceptor_via2 $x $y
+    photoreceptor_via2 $x $track
+}
+
+# Draw the feedback transistor with its gate below and its diffusions joined above
+# Metal2 bars across the fingers join each terminal's diffusions, and metal3 risers
+# take them down past the feedback and output tracks, so that no photodiode wire runs
+# beside those tracks.
+proc draw_photoreceptor_feedback {} {
+    global photoreceptor_feedback photoreceptor_top
+    array set device $photoreceptor_feedback
+    set x $device(x)
+    set y $device(y)
+    set half [expr {$device(nf) / 2}]
+    photoreceptor_device xmfb nfet_01v8 [list w $device(w) l $device(l) nf $device(nf) \
+        guard 1 topc 0 botc 1 viagl 100] $x $y
+
+    # gate contacts joined on metal1, down to the feedback track
+    set pad [expr {$y - $device(w) / 2.0 - 0.235}]
+    set first [expr {$x - ($half - 0.5) * $device(pitch)}]
+    set last [expr {$x + ($half - 0.5) * $device(pitch)}]
+    photoreceptor_rect metal1 [expr {$first - 0.23}] $pad [expr {$last + 0.23}] [expr {$pad + 0.23}]
+    photoreceptor_drop $x [expr {$pad + 0.1}] $photoreceptor_top(feedback)
+
+    # diffusions on two metal2 bars: even ones to vdda, odd ones to pd
+    set vdda_bar [expr {$y + 2.2}]
+    set pd_bar [expr {$y + 1.4}]
+    for {set k 0} {$k <= $device(nf)} {incr k} {
+        set strip [expr {$x + ($k - $half) * $device(pitch)}]
+        photoreceptor_via $strip [expr {$k % 2 ? $pd_bar : $vdda_bar}]
+    }
+    set left [expr {$x - $half * $device(pitch)}]
+    set right [expr {$x + $half * $device(pitch)}]
+    photoreceptor_rect metal2 [expr {$left - 0.3}] [expr {$vdda_bar - 0.15}] [expr {$right + 0.3}] [expr {$vdda_bar + 0.15}]
+    photoreceptor_rect metal2 [expr {$left + $device(pitch) - 0.3}] [expr {$pd_bar - 0.15}] \
+        [expr {$right - $device(pitch) + 0.3}] [expr {$pd_bar + 0.15}]
+    photoreceptor_riser $right $vdda_bar $photoreceptor_top(vdda)
+    photoreceptor_riser [expr {$right - $device(pitch)}] $pd_bar $photoreceptor_top(pd)
+
+    # ring tap strip down to the vss track
+    set tap [expr {$left - 0.57}]
+    photoreceptor_via $tap $y
+    photoreceptor_rect metal2 [expr {$tap - 0.15}] [expr {$y - 0.3}] [expr {$tap + 0.15}] [expr {$y + 0.3}]
+    photoreceptor_riser $tap $y $photoreceptor_top(vss)
+}
+
 proc draw_photoreceptor {} {
     global photoreceptor_devices photoreceptor_top photoreceptor_bottom photoreceptor_right
     load photoreceptor
@@ -106,17 +158,16 @@ proc draw_photoreceptor {} {
         photoreceptor_drop [expr {$x - $tapx}] $taptop $photoreceptor_top($body)
     }
 
-    # compensation capacitors over the row, top plates on feedback
-    # Each top plate leaves its capacitor in metal4 and drops to the feedback track
+    # output capacitor over the row, top plate on feedback
+    # The top plate leaves the capacitor in metal4 and drops to the feedback track
     # through a metal3 island at least 1.34 um from the capm layer.
     photoreceptor_device xco cap_mim_m3_1 {w 9 l 9} 6.0 -0.4
     photoreceptor_rect metal3 9.84 3.5 10.24 [expr {$photoreceptor_top(vss) + 0.25}]
     photoreceptor_via2 [expr {6.0 + 4.04}] $photoreceptor_top(vss)
     photoreceptor_rise 6.0 3.8 $photoreceptor_top(feedback)
-    photoreceptor_device xcm cap_mim_m3_1 {w 2.2 l 2.2} 15.0 -3.0
-    photoreceptor_rect metal3 15.59 [expr {$photoreceptor_bottom(pd) - 0.25}] 15.99 -3.5
-    photoreceptor_via2 [expr {15.0 + 0.79}] $photoreceptor_bottom(pd)
-    photoreceptor_rise 14.3 -2.2 $photoreceptor_top(feedback)
+
+    # feedback transistor
+    draw_photoreceptor_feedback
 
     # feedback and photodiode tracks joined at the right end
     photoreceptor_drop 34.4 $photoreceptor_top(feedback) $photoreceptor_bottom(feedback)
