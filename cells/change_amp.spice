@@ -50,6 +50,12 @@ XMR fg gate out vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.
 * again.
 XMQ rstbb fg rstbb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* leakage diode
+* The switch's p+ drain leaks about 80 fA from the well into the floating node at
+* ff_hot. This n+ diffusion draws about the same to the substrate there, and a
+* femtoamp or two at 27 C.
+XDC vss fg sky130_fd_pr__diode_pw2nd_05v5 area=0.0841 perim=1.16
+
 * switch drive
 * Square up the refractory ramp, so the switch stays closed until rstb crosses
 * mid-rail. Driven by the ramp itself, the switch opened within about 3 us of the

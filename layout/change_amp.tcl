@@ -400,6 +400,14 @@ proc draw_change_amp {} {
     lappend reach(top,fg) $fg_drop_x
     lappend vias(top,fg) $fg_drop_x
 
+    # Hang the leakage diode under the fg riser
+    set diode_y 13.6
+    change_amp_rect ndiode [expr {15.57 - 0.145}] [expr {$diode_y - 0.145}] [expr {15.57 + 0.145}] [expr {$diode_y + 0.145}]
+    change_amp_contact ndiodec 15.57 $diode_y 0.17
+    change_amp_contact locali 15.57 $diode_y 0.33
+    change_amp_contact viali 15.57 $diode_y 0.17
+    change_amp_via1 15.57 $diode_y
+
     # Take the C2 bottom plate down to the output track
     set c2_x [expr {2 * $px + 4.55}]
     set c2_y [expr {2 * $py + 0.22}]
