@@ -1,7 +1,20 @@
 * Bench receiver
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* Receiver input on a request line
+* A kit buffer's input on vddd at the end of 20 fF of wire, as the receiver or the
+* sequencer presents it.
+.subckt request_load request
+vsupply supply 0 {vddd}
+xinput request 0 0 supply supply output sky130_fd_sc_hd__buf_1
+cwire request 0 20f
+.ends request_load
+
 * Acknowledge each request after a delay and release after the same delay, driving ack
 * through 10 kohm with 20 ns edges from vddd.
 .subckt receiver req_on req_off ack delay=1u
+xload_on req_on request_load
+xload_off req_off request_load
 areceiver_in [req_on req_off] [on_d off_d] receiver_in
 .model receiver_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 areceiver_or [on_d off_d] ack_d receiver_or

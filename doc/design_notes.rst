@@ -436,6 +436,57 @@ Reset dummy sized to the drawn pixel
    dummy is now 0.64 um wide, and the injection is -0.002 at ff_hot, +0.001 at tt and
    +0.001 at ss_cold.
 
+Change amplifier reset
+----------------------
+
+These notes come from the extracted pixel (``signoff sim signoff/lervia.toml settle``,
+``late_ack`` and ``model``) unless they say otherwise.
+
+Reset that did not settle after a short acknowledge
+   With the receiver's 1 us acknowledge, the output landed 14.5 mV (tt), 20.8 mV
+   (ff_hot) and 15.8 mV (ss_cold) past its settled reset level after an ON request,
+   and 11.9 to 17.7 mV the other way after an OFF request (``settle``, first run).
+   The diode-connected amplifier restored the floating node with a time constant of
+   about 8 us at 10 nA, and the switch opened 12 to 14 us after the acknowledge fell,
+   with the node still about 0.6 mV short. Twice the amplifier current on the old
+   pixel left 0.005 and -0.011 at tt, twice the follower current alone hardly helped,
+   and three times the amplifier current with twice the follower current left at most
+   0.008 at every corner. The amplifier now runs 30 nA on three 2/2 input units (twice
+   the old current density), and the ON and OFF sinks run twice their old currents so
+   that the mirror ratios and the thresholds are kept. The refractory branch was then
+   cut from thirteen to ten OFF units, which moves the period from 11.7 to 14.0 us to
+   14.0 to 18.2 us and gives the node more time.
+
+Residual shift after an ON request
+   With the faster reset the OFF case settles within 0.004 at every corner, but the
+   ON case still lands 0.008 (tt), 0.008 (ff_hot) and 0.017 (ss_cold) above the reset
+   level. About 0.008 of it at ss_cold is the switch injection left after the
+   cancelling nfet (see below). An amplifier current of 50 nA, or twice the follower
+   current, lowered the ss_cold figure to about 0.012 and 0.013. The row stays open
+   with these figures.
+
+Injection cancelled without a dummy on the floating node
+   The reset dummy had both ends on fg, and Magic extracted it with the node's whole
+   diffusion again. Without it, a minimum switch shifted the output by -0.008 (tt),
+   -0.021 (ff_hot) and -0.003 (ss_cold) on the schematic. A pfet with its gate on fg
+   and its channel on rstbb gave a charge that barely follows the node's level, and
+   the extracted pixel showed -0.008, -0.023 and +0.002. An nfet in the same place
+   (its gate on fg, its channel on rstbb, in a gap of the pfet well) follows the
+   node's level as the switch does and over-cancelled by about 0.008 at every corner
+   with the minimum switch. The switch is now 0.64 um wide, and ``late_ack`` gives
+   +0.003 (tt), -0.006 (ff_hot) and +0.008 (ss_cold).
+
+Floating-node leakage
+   With the dummy gone and the switch at 0.64 um, the only p+ diffusion on fg is the
+   switch's drain, and the extracted drain area is its drawn 0.19 um2. The model bench
+   then found a drift of -2.31 V/s at ff_hot (about 80 fA into fg) and -0.038 V/s at
+   tt, so background activity fell from 145 Hz to 21.7 Hz at ff_hot and 0.37 Hz at tt.
+   An n+ diode of 0.36 x 0.36 um on fg overshot to +1.61 V/s (16.3 Hz, toward OFF).
+   The kit's n+ leakage at 70 C is mostly its perimeter, about 84 fA per um, so the
+   smallest contacted diode (0.29 x 0.29 um) still draws about 108 fA against the
+   80 fA of the switch, and leaves +0.78 V/s (7.9 Hz). It is kept, and the stretch
+   row stays open with that figure.
+
 Handshake layout
 ----------------
 
