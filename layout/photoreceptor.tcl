@@ -14,6 +14,9 @@ set photoreceptor_devices {
     xms3 nfet 0.42 0.15 1  vss      out      sleep    1.0   0.79  0.815 vss
 }
 
+# Low-threshold devices
+set photoreceptor_lvt {xmsf}
+
 # Feedback transistor above the top tracks: eight fingers of 5/0.5, centre, finger pitch
 # The photodiode node takes the odd diffusions, which lie inside and are shared.
 set photoreceptor_feedback {x 20.0 y 9.6 w 5 l 0.5 nf 8 pitch 0.79}
@@ -123,7 +126,7 @@ proc draw_photoreceptor_feedback {} {
 }
 
 proc draw_photoreceptor {} {
-    global photoreceptor_devices photoreceptor_top photoreceptor_bottom photoreceptor_right
+    global photoreceptor_devices photoreceptor_lvt photoreceptor_top photoreceptor_bottom photoreceptor_right
     load photoreceptor
     set right $photoreceptor_right
 
@@ -140,7 +143,11 @@ proc draw_photoreceptor {} {
     foreach {name type w l nf source drain gate halfw tapx taptop body} $photoreceptor_devices {
         set x [expr {$edge + $halfw}]
         set edge [expr {$x + $halfw + ($type eq "pfet" ? 1.0 : 0.4)}]
-        photoreceptor_device $name ${type}_01v8 [list w $w l $l nf $nf guard 1 topc 0 botc 1 viagl 100] $x 0
+        set generator ${type}_01v8
+        if {$name in $photoreceptor_lvt} {
+            append generator _lvt
+        }
+        photoreceptor_device $name $generator [list w $w l $l nf $nf guard 1 topc 0 botc 1 viagl 100] $x 0
         set top [expr {$w / 2.0 + 0.155}]
         set pad [expr {-($w / 2.0 + ($type eq "pfet" ? 0.255 : 0.235))}]
         if {$nf == 1} {
