@@ -11,15 +11,20 @@ XMNON2 don von vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 * 3/2 at 1 nA, about an eighth of the amplifier's density. It keeps the amplifier's
 * 2 um length: a 2/0.75 pfet on three sinks cut the delay to 20 us at tt but moved the
 * OFF threshold up to 0.21 at ff_hot, where the 20 pA pixel then missed its down step.
-XMPOFF doff in soff vdda sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPOFF coff in soff vdda sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cascode on vpb, so the wide pfet's drain stays near vdda and only a small node swings
+* 0.42/0.5 is about three times the diode's W/L, which keeps coff within tens of mV
+* of vdda at the trip and the input pfet saturated.
+XMKOFF doff vpb coff vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * sink: one bias unit, 1 nA
 XMNOFF doff voff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * supply cut in power-down
 * The change amplifier output sits at vss while asleep, so each input pfet is cut at its
-* source rather than left conducting into its drain clamp.
-XMCON son sleep vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMCOFF soff sleep vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* source rather than left conducting into its drain clamp. Half-micron, because a
+* minimum-length pfet that is off leaks tens of nA at ff_hot.
+XMCON son sleep vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMCOFF soff sleep vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * power-down levels
 XMSON don sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -63,8 +68,9 @@ XTOFF4 offb xoff toffp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 XTOFF5 vdda offb toffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTOFF6 vss offb toffp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * output driver
+* Both half-micron: off is high in power-down, with the nfet off below it.
 XIOFF1 off offb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIOFF2 off offb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIOFF2 off offb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * state capacitance
 * MOS capacitors of about 8 fF on each preamplifier output and 17 fF on each trigger
@@ -76,7 +82,9 @@ XCXON vss xon vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 XCXOFF vdda xoff vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCTONN vss tonn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCTONP vdda tonp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCTOFFN vss toffn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCTOFFP vdda toffp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The OFF pair is square, with a little more area, to shorten the trigger rows so that
+* the xon and xoff feeds fit left of the pins.
+XCTOFFN vss toffn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCTOFFP vdda toffp vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends comparators

@@ -11,21 +11,22 @@
 set comparators_devices {
     {XMSON nfet_01v8 0.42 0.15 N1 2.395 vss sleep don -}
     {XMNON1 nfet_01v8 1 4 N1 5.360 don von vss -}
-    {XMNON2 nfet_01v8 1 4 N1 10.250 don von vss -}
-    {XNON2 nfet_01v8 0.42 1 N1 13.640 xon don vss -}
-    {XCXON nfet_01v8 1 1 N1 15.530 vss xon vss -}
-    {XMSOFF nfet_01v8 0.42 0.15 N1 17.440 doff sleep vss -}
-    {XMPON pfet_01v8 2 2 P1 2.875 son in don -}
-    {XMPOFF pfet_01v8 3 2 P1 5.765 soff in doff -}
-    {XMCON pfet_01v8 0.84 0.15 P1 8.175 son sleep vdda -}
-    {XMCOFF pfet_01v8 0.84 0.15 P1 9.660 soff sleep vdda -}
-    {XPOFF2 pfet_01v8 0.42 0.5 P2 2.125 xoff doff vdda -}
-    {XCXOFF pfet_01v8 1 1 P2 3.765 vdda xoff vdda -}
-    {XPON2 pfet_01v8 1 0.5 P2 5.405 xon vpb vdda -}
-    {XPB pfet_01v8 1 4 P2 8.545 vpb vpb vdda -}
-    {XMNOFF nfet_01v8 1 4 N2 3.875 vss voff doff -}
-    {XNOFF2 nfet_01v8 1 4 N2 8.765 vss von xoff -}
-    {XNB nfet_01v8 1 4 N2 13.655 vss voff vpb -}
+    {XNON2 nfet_01v8 0.42 1 N1 8.750 xon don vss -}
+    {XCXON nfet_01v8 1 1 N1 10.640 vss xon vss -}
+    {XMSOFF nfet_01v8 0.42 0.15 N1 12.550 vss sleep doff -}
+    {XMNOFF nfet_01v8 1 4 N1 15.515 doff voff vss -}
+    {XMPON pfet_01v8 2 2 P1 2.875 don in son -}
+    {XMCON pfet_01v8 0.84 0.5 P1 5.015 son sleep vdda -}
+    {XMCOFF pfet_01v8 0.84 0.5 P1 6.405 vdda sleep soff -}
+    {XMPOFF pfet_01v8 3 2 P1 8.545 soff in coff -}
+    {XMKOFF pfet_01v8 0.42 0.5 P1 10.685 coff vpb doff -}
+    {XPOFF2 pfet_01v8 0.42 0.5 P1 12.075 vdda doff xoff -}
+    {XCXOFF pfet_01v8 1 1 P2 2.375 vdda xoff vdda -}
+    {XPON2 pfet_01v8 1 0.5 P2 4.015 xon vpb vdda -}
+    {XPB pfet_01v8 1 4 P2 7.155 vpb vpb vdda -}
+    {XNOFF2 nfet_01v8 1 4 N2 3.875 vss von xoff -}
+    {XNB nfet_01v8 1 4 N2 8.765 vss voff vpb -}
+    {XMNON2 nfet_01v8 1 4 N2 13.655 vss von don -}
     {XTON1 nfet_01v8 0.42 0.5 N3 2.125 tonn xon vss -}
     {XTON2 nfet_01v8 0.42 0.5 N3 3.515 tonn xon on -}
     {XTON5 nfet_01v8 0.42 1 N3 5.155 tonn on vdda -}
@@ -33,8 +34,8 @@ set comparators_devices {
     {XTOFF1 nfet_01v8 0.42 0.5 N3 9.685 toffn xoff vss -}
     {XTOFF2 nfet_01v8 0.42 0.5 N3 11.075 toffn xoff offb -}
     {XTOFF5 nfet_01v8 0.42 1 N3 12.715 toffn offb vdda -}
-    {XCTOFFN nfet_01v8 1 2 N3 15.105 vss toffn vss -}
-    {XIOFF2 nfet_01v8 0.42 0.15 N3 17.515 vss offb off -}
+    {XCTOFFN nfet_01v8 1.5 1.5 N3 14.855 vss toffn vss -}
+    {XIOFF2 nfet_01v8 0.42 0.5 N3 16.745 vss offb off -}
     {XTON3 pfet_01v8 0.42 0.5 P3 2.125 tonp xon vdda -}
     {XTON4 pfet_01v8 0.42 0.5 P3 3.515 tonp xon on -}
     {XTON6 pfet_01v8 0.42 1 P3 5.155 vss on tonp -}
@@ -42,44 +43,49 @@ set comparators_devices {
     {XTOFF3 pfet_01v8 0.42 0.5 P3 9.685 toffp xoff vdda -}
     {XTOFF4 pfet_01v8 0.42 0.5 P3 11.075 toffp xoff offb -}
     {XTOFF6 pfet_01v8 0.42 1 P3 12.715 vss offb toffp -}
-    {XCTOFFP pfet_01v8 1 2 P3 15.105 vdda toffp vdda -}
-    {XIOFF1 pfet_01v8 0.42 0.5 P3 17.245 off offb vdda -}
+    {XCTOFFP pfet_01v8 1.5 1.5 P3 14.855 vdda toffp vdda -}
+    {XIOFF1 pfet_01v8 0.42 0.5 P3 16.745 off offb vdda -}
 }
 set comparators_tracks {
-    {A in 0 1.090 5.925}
-    {A doff 0 6.765 17.365}
-    {A son 1 1.555 8.100}
-    {A xon 1 12.820 19.775}
-    {A sleep 2 1.555 21.500}
-    {A don 3 2.470 13.800}
-    {A soff 4 4.445 9.585}
-    {A von 5 5.200 20.900}
-    {B doff 0 1.965 11.650}
-    {B voff 1 3.715 20.300}
-    {B xoff 2 1.555 21.395}
-    {B xon 3 4.835 19.775}
-    {B von 4 8.605 20.900}
-    {B vpb 5 5.245 15.975}
+    {A in 0 1.090 8.705}
+    {A coff 0 9.545 10.435}
+    {A xoff 0 12.325 18.100}
+    {A don 1 1.555 13.430}
+    {A voff 1 15.355 20.300}
+    {A son 2 3.875 4.765}
+    {A soff 2 6.655 7.545}
+    {A vpb 2 10.525 13.910}
+    {A xon 3 7.930 19.780}
+    {A doff 4 10.935 13.515}
+    {A sleep 5 1.555 21.500}
+    {A von 6 5.200 20.900}
+    {B xoff 0 2.215 18.100}
+    {B von 1 3.715 20.900}
+    {B xon 2 3.445 19.780}
+    {B vpb 3 3.855 13.910}
+    {B voff 4 8.605 20.300}
+    {B don 5 13.110 15.975}
     {C tonp 0 1.555 7.705}
-    {C toffp 0 9.115 15.265}
-    {C off 0 16.675 18.695}
-    {C xon 1 1.965 19.775}
+    {C toffp 0 9.115 15.015}
+    {C off 0 16.175 18.695}
+    {C xon 1 1.965 19.780}
     {C on 2 3.765 19.295}
     {C vdda 3 5.655 13.535}
     {C vss 4 4.335 12.215}
     {C tonn 5 1.555 7.705}
-    {C toffn 5 9.115 15.265}
-    {C xoff 6 9.525 21.395}
-    {C offb 7 11.325 17.405}
+    {C toffn 5 9.115 15.015}
+    {C xoff 6 9.525 18.100}
+    {C offb 7 11.325 16.905}
 }
 set comparators_feeds {
-    {doff 11.490 A B 0}
+    {don 13.270 A B 0}
+    {vpb 13.750 A B 0}
+    {xoff 17.940 A C 0}
     {off 18.535 C C 1}
     {on 19.135 C C 1}
-    {xon 19.615 A C 0}
-    {voff 20.140 B B 1}
+    {xon 19.620 A C 0}
+    {voff 20.140 A B 1}
     {von 20.740 A B 1}
-    {xoff 21.235 B C 0}
     {sleep 21.340 A A 1}
 }
 set comparators_width 21.840

@@ -13,19 +13,22 @@ START = 1.5       # row start, right of the supply risers and the in jog
 devices = read_devices('cells/comparators.spice')
 
 # Rows bottom to top, and channels as (lower row, upper row)
+# The OFF cascode, its sinks and the OFF preamplifier gate sit together in channel A,
+# so the doff track stays short.
 rows = {
-    'N1': 'XMSON XMNON1 XMNON2 XNON2 XCXON XMSOFF',
-    'P1': 'XMPON XMPOFF XMCON XMCOFF',
-    'P2': 'XPOFF2 XCXOFF XPON2 XPB',
-    'N2': 'XMNOFF XNOFF2 XNB',
+    'N1': 'XMSON XMNON1 XNON2 XCXON XMSOFF XMNOFF',
+    'P1': 'XMPON XMCON XMCOFF XMPOFF XMKOFF XPOFF2',
+    'P2': 'XCXOFF XPON2 XPB',
+    'N2': 'XNOFF2 XNB XMNON2',
     'N3': 'XTON1 XTON2 XTON5 XCTONN XTOFF1 XTOFF2 XTOFF5 XCTOFFN XIOFF2',
     'P3': 'XTON3 XTON4 XTON6 XCTONP XTOFF3 XTOFF4 XTOFF6 XCTOFFP XIOFF1',
 }
 order = ['N1', 'P1', 'P2', 'N2', 'N3', 'P3']
 channels = {'A': ('N1', 'P1'), 'B': ('P2', 'N2'), 'C': ('N3', 'P3')}
 channel_order = ['A', 'B', 'C']
-flip = {'XIOFF2', 'XNB', 'XMPON', 'XMPOFF', 'XMNOFF', 'XNOFF2', 'XTON5', 'XTOFF5', 'XTON2', 'XTON4', 'XTOFF2', 'XTOFF4', 'XMSON'}
-pins = ['sleep', 'von', 'voff', 'on', 'off']
+flip = {'XIOFF2', 'XNB', 'XMCOFF', 'XMPOFF', 'XMKOFF', 'XPOFF2', 'XMSOFF', 'XNOFF2', 'XMNON2', 'XTON5', 'XTOFF5', 'XTON2', 'XTON4', 'XTOFF2', 'XTOFF4', 'XMSON'}
+# pin feeds at the x where layout/pixel.tcl joins them
+pins = {'off': 18.535, 'on': 19.135, 'voff': 20.14, 'von': 20.74, 'sleep': 21.34}
 rail = {r: ('vss' if r.startswith('N') else 'vdda') for r in rows}
 other = {'vss': 'vdda', 'vdda': 'vss'}
 channel_of = {}
@@ -100,11 +103,15 @@ def crossed(net):
         if lo <= i < hi:
             rows_crossed.append(u)
     return lo, hi, rows_crossed
-for net in sorted(feeds, key=lambda n: (-len(crossed(n)[2]), n)):
+for net in sorted(feeds, key=lambda n: (not feeds[n][2], -len(crossed(n)[2]), n)):
     lo, hi, rc = crossed(net)
     pin = feeds[net][2]
     x = max(ends[r] for r in rc) + 0.3 + 0.13
-    while True:
+    if pin:
+        if pins[net] < x - 1e-6:
+            sys.exit('pin feed %s at %.3f crosses a row ending at %.3f' % (net, pins[net], x - 0.43))
+        x = pins[net]
+    while not pin:
         ok = True
         for tx, tlo, thi, tpin in taken:
             if abs(tx - x) < FEED - 1e-6 and not (hi < tlo or lo > thi):
