@@ -16,7 +16,10 @@ XMM vpr vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 XMSW vpr bias_en iref vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pfet branches, 10 nA a unit
+* follower sink 20 nA: the follower holds C1's bottom plate while the reset restores
+* the floating node, and at 10 nA it slowed that by a few mV at ss_cold
 XBSF vsf vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBSF2 vsf vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBDF vdiff vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBDF2 vdiff vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBDF3 vdiff vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,7 +47,7 @@ XBOF3_4 voff vpr bof3_3 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 
 * nfet diodes
 * the pixel's sinks are the same 1/4 unit
-* source follower sink 10 nA
+* source follower sink 20 nA, two branches
 XDSF vsf vsf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * change amplifier sink 15 nA a unit: two units share three branches
 XDDF1 vdiff vdiff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

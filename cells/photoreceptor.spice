@@ -32,7 +32,7 @@ XCO feedback vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 * lvt: at 20 pA and ff_hot the feedback node sits near 0.47 V, and a standard follower
 * left out near 0.08 V, where the sink leaves saturation and the follower gain falls.
 XMSF vdda feedback out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sink: one bias unit, 10 nA
+* sink: one bias unit, 20 nA
 XMSK out vsf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down pull-downs

@@ -436,6 +436,70 @@ Reset dummy sized to the drawn pixel
    dummy is now 0.64 um wide, and the injection is -0.002 at ff_hot, +0.001 at tt and
    +0.001 at ss_cold.
 
+Thresholds over the light range
+-------------------------------
+
+These notes come from the extracted pixel, with the threshold bench at 20 pA, 2 nA
+and 200 nA (``signoff sim signoff/lervia.toml threshold --samples 0``) unless they say
+otherwise.
+
+Thresholds falling toward 200 nA
+   Before these changes the thresholds at 200 nA were 16 % below those at 2 nA at
+   every corner (ON 0.158 at ff_hot). A DC sweep of the follower output gave 27.6 mV
+   per e-fold at 2 nA and 32.8 mV at 200 nA (tt), so the 4/1 feedback transistor was
+   entering moderate inversion. The follower's body effect added 0.9 % and the loop
+   gain about 0.5 %. Schematic sweeps at tt gave a slope ratio (200 nA against 2 nA)
+   of 1.189 at 4/1, 1.087 at 16/0.5, 1.063 at 40/0.5 and 1.050 at 80/0.5. The feedback
+   transistor is now eight 5/0.5 fingers, with a ratio of 1.067 to 1.073 over the
+   corners. Its gate overlap (about 10 fF) takes the place of the 2.2 x 2.2 um Miller
+   capacitor, and the phase margin is 48.3 degrees at worst (ss_cold, 20 pA).
+
+Photodiode-node leakage at ff_hot
+   At ff_hot and 20 pA the pixel itself leaked 1.89 pA from the photodiode node on top
+   of the photodiode's 2.8 pA of dark current, 1.37 pA of it through the 0.42/1 sleep
+   pull-down. The pull-down is now 0.42/4 (0.64 pA), but the eight feedback fingers'
+   source junctions add 1.32 pA, about 0.2 pA per um2, so the total stays near 1.95 pA.
+
+Follower near its sink's limit
+   With the wide feedback transistor the follower output sat near 0.08 V at 20 pA and
+   ff_hot, where its 1/4 sink leaves saturation, and the follower gain fell to 0.767
+   against 0.811 at 2 nA. An lvt 1/1 follower lifts the output by about 90 mV and
+   lowers every threshold by about 3 %. At ff_hot and 20 pA it brought ON and OFF from
+   0.264 and 0.276 to 0.246 and 0.259.
+
+Narrower feedback fingers
+   Eight 2.5/0.5 fingers gave 0.231 and 0.247 at ff_hot and 20 pA but put the OFF
+   threshold at 200 nA at 0.169 and the phase margin at 48.0 degrees at ff_hot. Eight
+   3.5/0.5 fingers gave 0.238 and 0.252 with a phase margin of 45.4 degrees at
+   ss_cold. Eight 2.5/0.25 fingers did not fit the via pitch. None was kept.
+
+OFF threshold at the dim end
+   With the comparator and change amplifier changes below, and the ON branch re-centred
+   (eight ON branches into three diodes, 27 nA a unit), ON lies between 0.170 and
+   0.237 at every corner and background. OFF lies between 0.165 and 0.211 except at
+   ff_hot and 20 pA, where it is 0.246. There the dark current (a factor 1.14), the
+   pixel's own leakage (about 1.10) and the photoreceptor's 30 us lag on the
+   0.5 per ms ramp (about 0.015) add up, and the OFF row stays open with that figure.
+
+Comparator OFF delay
+--------------------
+
+OFF drain wire load
+   The OFF drain ran on a track in each of channels A and B plus a feed, about 27 um,
+   and carried 6.8 fF of wiring, more than its devices. In copies of the extracted
+   netlist (tt, 2 nA, model bench ramps) removing three quarters of that wiring cut the
+   OFF delay from 29.5 to 18.5 us. A preamplifier pfet of 1/0.5 or 4/0.5 did not help,
+   because a pfet needs about 0.6 V of Vsg at 1.5 nA whatever its width, so the drain
+   must always fall about 0.6 V from vdda.
+
+OFF cascode
+   A 0.42/0.5 pfet cascode on vpb (XMKOFF) now sits between the OFF input pfet and its
+   drain, so the wide pfet's drain and overlap leave the swinging node. The doff track
+   is 2.6 um long (2.51 fF). With the old bias currents the model bench gave an OFF
+   delay of 18.7 us at tt, 24.3 us at ss_cold and 17.4 us at ff_hot. With the OFF sink
+   at twice its old current (see the change amplifier notes) it is 12.5, 13.9 and
+   12.1 us, under the 20 us aimed for at every corner.
+
 Change amplifier reset
 ----------------------
 
@@ -486,6 +550,39 @@ Floating-node leakage
    smallest contacted diode (0.29 x 0.29 um) still draws about 108 fA against the
    80 fA of the switch, and leaves +0.78 V/s (7.9 Hz). It is kept, and the stretch
    row stays open with that figure.
+
+Power-down leakage
+------------------
+
+Per-block supply current
+   The supply bench now feeds the bias generator and each pixel from its own vdda
+   source. At ff_hot, on the extracted pixel, the first run gave 10.2 nA for the bias
+   generator and 134.6 nA for each pixel, 548.7 nA in all.
+
+Long devices in the handshake
+   At ff_hot a 0.15 um pfet that is off leaks about 2 nA at 0.42 um width, 21 nA at
+   0.84 um and 47 nA at 1.68 um, and the request drivers and the clear gate were such
+   devices. Every handshake device that is off in power-down between a rail and a held
+   node is now 0.6 um long. At 0.5 um the centred gate contact left only 0.135 um of
+   met1 beside the source and drain stubs. The planner mirrors XMC6, XFP4 and XFN5 so
+   that the new gate columns still allow a track order in both channels. The
+   handshake draws about 17 pA a pixel in power-down at ff_hot.
+
+Series switch on bias_en
+   The pfet switch in the reference path, gated by sleep, passed the whole 10 nA
+   reference in power-down at ff_hot, and only 7.2 nA when active at ss_cold, because
+   its source is held at vpr about 0.95 V below its well. The switch is now a 1/1 um
+   nfet gated by bias_en, whose source falls until it carries the reference. It
+   carries 10.2 nA at ss_cold and leaks 24 pA at ff_hot in power-down. With the whole
+   reference at ss_cold the refractory period there fell from 18.2 to 13.0 us. The
+   sleep inverter is 0.5 um long.
+
+Supply cuts in the comparators and the change amplifier
+   After the handshake changes each pixel still drew 12.0 nA at ff_hot, from the
+   comparator supply cuts XMCON and XMCOFF (3.6 nA each), the change amplifier's
+   supply cut XMCA (2.9 nA) and its switch driver pfet XMD3 (2.0 nA). XMCON, XMCOFF and
+   the OFF output nfet are now 0.5 um long, and XMCA and XMD3 are hvt pfets, which
+   keep their drawn footprint.
 
 Handshake layout
 ----------------

@@ -159,3 +159,109 @@ Review of the first cells
        is subthreshold leakage of minimum-length logic (stretch row, listed, with
        three attempts on the schematic in the design notes).
      - ``supply`` at every corner (``powerdown_na``)
+
+Review of the signed-off tile
+-----------------------------
+
+The signed-off tile, the drawn pixel, the model, the sequencer and its flow were read
+and run again at other light levels, with a short acknowledge, with the supply split
+by block, and on the extraction with one corrected junction area. R4 to R8 and the
+comparator delay of R2 are fixed or measured by the rows named below. R9 to R14 ask
+for the redrawn, tileable pixel, the drawn tile and the macro, and are not covered
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4
+     - At 200 nA the ON threshold fell to 0.158 at ff_hot, and at 20 pA the OFF
+       threshold rose to 0.271 at ff_hot. The follower output moved 16 % more per
+       e-fold at 200 nA than at 2 nA.
+     - threshold rows
+     - The feedback transistor is eight 5/0.5 fingers, deep in weak inversion at
+       200 nA, the follower is an lvt device clear of its sink's limit, and the ON
+       branch is re-centred. OFF at ff_hot and 20 pA stays above 0.24 (see
+       ``signoff/pending``).
+     - ``threshold`` at 20 pA, 2 nA and 200 nA at every corner (rows
+       ``threshold_on`` and ``threshold_off``)
+   * - R5
+     - After a 1 us acknowledge the amplifier output landed 17 to 23 mV past its
+       reset level, because the floating node was still short of balance when the
+       switch opened.
+     - every threshold after an event
+     - The amplifier runs three times its old current on three input units, the ON
+       and OFF sinks twice theirs, and the refractory period is 14 to 18 us. The
+       ON case at ss_cold is still above 0.01 (see ``signoff/pending``).
+     - ``settle`` at every corner (row ``reset_settling``), and the planted fault
+       ``single_amplifier_branch``
+   * - R6
+     - The reset dummy had source and drain on fg, and Magic extracted it with the
+       node's whole diffusion again. Corrected, the tile's 20 pA pixel gave 3
+       requests a ramp at ff_hot.
+     - tile row
+     - No device has source and drain on fg. The injection is cancelled by an nfet
+       whose gate is fg and whose channel is driven from the opposite phase.
+     - ``late_ack`` at every corner (row ``reset_injection``) and ``tile`` at every
+       corner (rows ``tile_typical`` and ``tile``)
+   * - R7
+     - Power-down at ff_hot was 549 nA, 368 nA of it the request-driver pfets.
+     - power-down row (stretch)
+     - Every device that is off in power-down between a supply and a held node is
+       0.5 um long or more, or hvt, and the reference switch is an nfet on
+       ``bias_en``. The supply bench prints each block's power-down current.
+     - ``supply`` at every corner (``powerdown_na``, ``powerdown_biasgen_na``,
+       ``powerdown_pixel0_na`` to ``powerdown_pixel3_na``)
+   * - R8
+     - The floating node's p+ diffusions leaked 256 fA at ff_hot, about 70 Hz of
+       background activity.
+     - background row (stretch)
+     - The switch's drain is the only p+ diffusion on fg, and the smallest contacted
+       n+ diode draws the leakage out again, slightly more than cancelling it at
+       ff_hot.
+     - ``model`` at every corner (``drift_v_per_s`` and ``ba_rate_hz``)
+   * - R2
+     - The OFF comparator decided about 30 us after its trip point at tt.
+     - OFF threshold at fast ramps
+     - A cascode keeps the OFF drain node small and short, and the OFF sink runs
+       twice its old current: 12 to 14 us over the corners.
+     - ``model`` at every corner (``delay_off_us``)
+   * - R9
+     - The drawn pixel is 66.7 x 67.4 um without its photodiode.
+     - not a tileable pixel
+     - Not fixed yet: the redrawn pixel holds the photodiode and the capacitor array
+       over the transistors.
+     - not covered yet
+   * - R10
+     - fg couples 4.36 fF to the amplifier output in the extraction, so the gain is
+       about 19.2.
+     - thresholds about 4 %
+     - Not fixed yet: fg is to be routed away from the output.
+     - not covered yet
+   * - R11
+     - Dummies sit only in the array's corners, and the input pfets lie in different
+       rows.
+     - matching
+     - Not fixed yet: a dummy ring and the three input pfets side by side.
+     - not covered yet
+   * - R12
+     - Pins sit inside the outline and four pixels cannot abut.
+     - no tile layout
+     - Not fixed yet: pins on the edges and lines running through.
+     - not covered yet
+   * - R13
+     - The pixel layout uses planners that read the netlist.
+     - against the short layout script
+     - Not fixed yet: the layout is to be written by hand for each block.
+     - not covered yet
+   * - R14
+     - The routed sequencer draws 1.27 uW at typical with its 1 MHz clock.
+     - macro power
+     - Not fixed yet: the clock is to be gated and its power printed by the flow
+       bench.
+     - not covered yet

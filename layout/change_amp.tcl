@@ -249,7 +249,7 @@ proc draw_change_amp {} {
 
     # Place the pfet row with the input pfets at the right
     change_amp_transistor XMD1 p042l1 5.3   {tie rstbb rstb}
-    change_amp_transistor XMD3 h042   8.73  {tie gate rstbb}
+    change_amp_transistor XMD3 h084   8.73  {tie gate rstbb}
     change_amp_transistor XMQ  n042p  11.2  {rstbb rstbb fg}
     change_amp_transistor XMR  p064   13.49 {out fg gate}
     change_amp_transistor XMCA h084   16.07 {tie samp sleep}
