@@ -20,7 +20,7 @@ namespace eval change_amp {
         middle,samp 9.5
         top,rstb 14.3     top,rstbb 14.8  top,gate 15.3  top,sleep 15.8  top,fg 16.3
     }
-    variable rstb_pin_y 1.5
+    variable rstb_pin_y 2.5
 
     # List the terminal offsets (width, strip a x, strip b x, strip y, gate x, gate y)
     variable shapes

@@ -95,7 +95,7 @@ proc draw_pixel {} {
         vdda  metal2 63.8   vss   metal2 65.0   vpr  metal2 56.4
         vsf   metal2 55.2   sleep metal2 55.8
         vdda  metal1 35.6   vss   metal1 28.4   vdiff metal1 25.7
-        vpr   metal1 26.2   rstb  metal1 26.7   sleep metal1 27.2
+        vpr   metal1 26.2   rstb  metal1 27.7   sleep metal1 27.2
         vdda  metal1 10.65  vss   metal1 0.3    rstb  metal2 7.535
         ack   metal2 7.055  vrefr metal2 6.575  hold  metal2 5.135
         off   metal2 18.365 on    metal2 17.885
