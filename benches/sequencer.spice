@@ -49,12 +49,17 @@ aoutput [bias_en_d hold_d armed_d on0_d on1_d on2_d on3_d off0_d off1_d off2_d o
 xbias_en bias_en_a 0 0 vddd vddd bias_en sky130_fd_sc_hd__buf_2
 xhold hold_a 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
 xarmed armed_a 0 0 vddd vddd armed sky130_fd_sc_hd__buf_1
-xreq_on0 on0_a 0 0 vddd vddd req_on0 sky130_fd_sc_hd__buf_1
-xreq_on1 on1_a 0 0 vddd vddd req_on1 sky130_fd_sc_hd__buf_1
-xreq_on2 on2_a 0 0 vddd vddd req_on2 sky130_fd_sc_hd__buf_1
-xreq_on3 on3_a 0 0 vddd vddd req_on3 sky130_fd_sc_hd__buf_1
-xreq_off0 off0_a 0 0 vddd vddd req_off0 sky130_fd_sc_hd__buf_1
-xreq_off1 off1_a 0 0 vddd vddd req_off1 sky130_fd_sc_hd__buf_1
-xreq_off2 off2_a 0 0 vddd vddd req_off2 sky130_fd_sc_hd__buf_1
-xreq_off3 off3_a 0 0 vddd vddd req_off3 sky130_fd_sc_hd__buf_1
+* Clamp the requests with kit gates
+* The RTL's clamps are one AND gate a request. Posted through d_cosim, several
+* requests that rose within one analog step came out as the last one alone, and a
+* pixel then waited for an acknowledge that never came (steps at 20 pA and tt), so
+* the gates run at transistor level on armed.
+xreq_on0 req_on_raw0 armed 0 0 vddd vddd req_on0 sky130_fd_sc_hd__and2_1
+xreq_on1 req_on_raw1 armed 0 0 vddd vddd req_on1 sky130_fd_sc_hd__and2_1
+xreq_on2 req_on_raw2 armed 0 0 vddd vddd req_on2 sky130_fd_sc_hd__and2_1
+xreq_on3 req_on_raw3 armed 0 0 vddd vddd req_on3 sky130_fd_sc_hd__and2_1
+xreq_off0 req_off_raw0 armed 0 0 vddd vddd req_off0 sky130_fd_sc_hd__and2_1
+xreq_off1 req_off_raw1 armed 0 0 vddd vddd req_off1 sky130_fd_sc_hd__and2_1
+xreq_off2 req_off_raw2 armed 0 0 vddd vddd req_off2 sky130_fd_sc_hd__and2_1
+xreq_off3 req_off_raw3 armed 0 0 vddd vddd req_off3 sky130_fd_sc_hd__and2_1
 .ends

@@ -42,7 +42,7 @@ XMC out vpr ncas vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * reset switch
 * Its p+ drain is the only diffusion on the floating node. At the minimum width the
 * cancelling nfet below outweighed it by about 0.008 in ln I at every corner.
-XMR fg gate out vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+XMR fg gate out vdda sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.21 as=0.21 pd=2.06 ps=2.06
 * Cancel the switch's injection with an nfet gate on the floating node over a channel
 * driven from the opposite phase. Its channel charge follows the floating node's level
 * as the switch's does, which a pfet gate there did not (-0.023 in ln I at ff_hot). A dummy switch with both ends on the floating node

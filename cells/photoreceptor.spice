@@ -1,17 +1,18 @@
 * Photoreceptor
 .subckt photoreceptor vdda vss pd out vpr vsf sleep
 * feedback transistor
-* Eight fingers of 5/0.5 keep it near weak inversion at 200 nA (4/1 gave a slope 18 %
-* steeper there than at 2 nA). A wider one costs more pd junction leakage at ff_hot.
+* Eight fingers of 4/0.5 keep it near weak inversion at 200 nA (4/1 gave a slope 18 %
+* steeper there than at 2 nA). Wider fingers cost pd junction leakage and Miller
+* capacitance, which raise the thresholds at 20 pA and ff_hot.
 * The photodiode node takes the four inner diffusions, each shared by two fingers.
-XMFB1 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=0.725 pd=10.58 ps=5.29
-XMFB2 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XMFB3 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XMFB4 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XMFB5 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XMFB6 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XMFB7 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XMFB8 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=0.725 pd=10.58 ps=5.29
+XMFB1 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
+XMFB2 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMFB3 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMFB4 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMFB5 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMFB6 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMFB7 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMFB8 vdda feedback pd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * amplifier
 * minimum length: DIBL holds the loop gain near 20
@@ -37,8 +38,8 @@ XMSK out vsf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 
 * power-down pull-downs
 * A 0.42/1 pull-down on the photodiode node leaked 1.4 pA at ff_hot, which acts as dark
-* current. At 4 um it leaks 0.56 pA.
-XMS1 pd sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* current, and 0.42/4 leaked 0.64 pA. At 8 um it leaks about 0.4 pA.
+XMS1 pd sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 feedback sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS3 out sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -468,18 +468,44 @@ Follower near its sink's limit
    0.264 and 0.276 to 0.246 and 0.259.
 
 Narrower feedback fingers
-   Eight 2.5/0.5 fingers gave 0.231 and 0.247 at ff_hot and 20 pA but put the OFF
-   threshold at 200 nA at 0.169 and the phase margin at 48.0 degrees at ff_hot. Eight
-   3.5/0.5 fingers gave 0.238 and 0.252 with a phase margin of 45.4 degrees at
-   ss_cold. Eight 2.5/0.25 fingers did not fit the via pitch. None was kept.
+   Narrower fingers cut the Miller capacitance that sets the lag at 20 pA and the
+   junction area on the photodiode node, but the phase margin and the 200 nA
+   thresholds fall with them. With the lvt follower (ff_hot, 20 pA and 200 nA, ON /
+   OFF): 8 x 5/0.5 gave 0.238 / 0.247 and 0.171 / 0.164 with 48.3 degrees at worst,
+   8 x 4/0.5 gave 0.232 / 0.242 and 0.169 / 0.163 with 46.5 degrees, 8 x 4/0.4 gave
+   0.230 / 0.241 with 45.5 degrees, and 8 x 3.5/0.5 gave 0.229 / 0.240 with 45.5
+   degrees. Eight 2.5/0.25 fingers did not fit the via pitch. The fingers stay at
+   5/0.5, and the layout script now places the diffusion bars from the finger width.
 
 OFF threshold at the dim end
-   With the comparator and change amplifier changes below, and the ON branch re-centred
-   (eight ON branches into three diodes, 27 nA a unit), ON lies between 0.170 and
-   0.237 at every corner and background. OFF lies between 0.165 and 0.211 except at
-   ff_hot and 20 pA, where it is 0.246. There the dark current (a factor 1.14), the
-   pixel's own leakage (about 1.10) and the photoreceptor's 30 us lag on the
-   0.5 per ms ramp (about 0.015) add up, and the OFF row stays open with that figure.
+   With the comparator and change amplifier changes below and the ON branch re-centred
+   (eight ON branches into three diodes), ON lay between 0.170 and 0.237 at every
+   corner and background, and OFF between 0.165 and 0.211 except at ff_hot and 20 pA,
+   where it was 0.246. There the dark current (a factor 1.14), the pixel's own leakage
+   (about 1.10) and the photoreceptor's 30 us lag on the 0.5 per ms ramp (about 0.015)
+   add up, and the next note gives the rest.
+
+Refractory ramp on the photoreceptor bias
+   At ff_hot and 20 pA the OFF threshold lay about 0.009 above ON, the reverse of the
+   order at 200 nA. Saving the photoreceptor nodes in a copy of the threshold bench
+   showed that the slow rstb ramp after each reset coupled into vpr (0.37 fF in the
+   extraction, about 25 pA for the 30 us of the ramp), which raised vpr by 0.15 mV. At
+   20 pA the photoreceptor could not follow, its output dipped 0.35 mV and recovered
+   over about 100 us, and the change amplifier stored the dip as it opened (about 0.008
+   in ln I on each threshold). Most of the coupling lay where the change amplifier's
+   rstb pin ran between its vpr and sleep pins. The pin now enters on the rstb track
+   itself, beside sleep only, and the coupling is 0.078 fF. OFF at ff_hot and 20 pA
+   fell from 0.247 to 0.233, and ON rose from 0.238 to 0.250.
+
+Thresholds centred over the light range
+   With the coupling removed, ON spanned 0.175 to 0.250 and OFF 0.160 to 0.233 at
+   ff_hot. Both spreads are near the 1.5 that 0.24 over 0.16 allows, so each row needs
+   its own centre: ON about 2.5 % lower and OFF about 1.5 % higher. Five ON branches
+   into two diodes (25 nA a unit) lowered ON by 4 %. A little more amplifier current
+   lowers ON and raises OFF together, because it moves both density ratios. A stack of
+   eight unit pfets added to the amplifier branch overshot (OFF 0.2401 at ff_hot and
+   20 pA), one 0.42/16 pfet more so, and a stack of three 0.42/16 pfets gives ON 0.165
+   to 0.237 and OFF 0.163 to 0.237 over every corner and background.
 
 Comparator OFF delay
 --------------------
@@ -521,13 +547,31 @@ Reset that did not settle after a short acknowledge
    cut from thirteen to ten OFF units, which moves the period from 11.7 to 14.0 us to
    14.0 to 18.2 us and gives the node more time.
 
-Residual shift after an ON request
-   With the faster reset the OFF case settles within 0.004 at every corner, but the
-   ON case still lands 0.008 (tt), 0.008 (ff_hot) and 0.017 (ss_cold) above the reset
-   level. About 0.008 of it at ss_cold is the switch injection left after the
-   cancelling nfet (see below). An amplifier current of 50 nA, or twice the follower
-   current, lowered the ss_cold figure to about 0.012 and 0.013. The row stays open
-   with these figures.
+Residual shift after a request
+   With the faster reset the output still landed above its settled reset level at
+   ss_cold: 0.0080 to 0.0168 in ln I (settle, whole run), against 0.0044 to 0.0078 at
+   tt and -0.0005 to 0.0062 at ff_hot. About 0.007 of it is the switch injection that
+   the cancelling nfet leaves at ss_cold (below), which the output reaches after the
+   first long hold too. Three further attempts were made at ss_cold:
+
+   1. An amplifier current of 50 nA in place of 30 nA gave 0.0094 to 0.0125.
+   2. Twice the follower current (20 nA) gave 0.0099 to 0.0124, and is kept, because
+      it also shortens the 20 pA start-up at ff_hot from 178 to 164 us. Three times
+      gave 0.0107 to 0.0111.
+   3. A switch driver pfet of twice the width, so that the switch opens earlier in
+      the fall of rstbb, moved the injection by less than 0.001 at every corner.
+
+   4. An lvt switch (0.42/0.35), which conducts properly at ss_cold, injected -0.025
+      (tt), -0.059 (ff_hot) and -0.007 (ss_cold) alone. With the cancelling nfet at
+      0.42/0.15 it left 0.000, -0.018 and +0.010, and at 0.42/0.36 +0.016, +0.013 and
+      +0.015. A linear fit of the two devices' charges gives no pair of sizes that
+      keeps every corner within 0.016, against 0.007 for the present pair, so it was
+      not kept.
+
+   The row stays open at ss_cold with these figures. Its switch charge is nearly
+   gone at ss_cold, where fg sits near 0.70 V, while the cancelling nfet still forms a
+   channel, so a cancelling device whose charge falls as steeply with the node's level
+   would be needed.
 
 Injection cancelled without a dummy on the floating node
    The reset dummy had both ends on fg, and Magic extracted it with the node's whole

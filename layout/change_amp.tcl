@@ -28,6 +28,7 @@ namespace eval change_amp {
         p22    {3.43 0.57 2.86 1.475 1.715 2.795}
         p084   {1.58 0.57 1.01 0.895 0.79 1.635}
         p064   {1.58 0.57 1.01 0.795 0.79 1.435}
+        p074   {1.58 0.57 1.01 0.845 0.79 1.535}
         p042   {1.58 0.57 1.01 0.685 0.79 1.215}
         p042l1 {2.43 0.57 1.86 0.685 1.215 1.215}
         n042p  {1.58 0.57 1.01 0.995 0.79 0.51}
@@ -127,6 +128,7 @@ proc change_amp_transistor {name kind x terminals} {
         p22    {set parameters {w 2 l 2}}
         p084   {set parameters {w 0.84 l 0.15}}
         p064   {set parameters {w 0.64 l 0.15}}
+        p074   {set parameters {w 0.74 l 0.15}}
         p042   {set parameters {w 0.42 l 0.15}}
         n042p  {set parameters {w 0.42 l 0.15}}
         h084   {set parameters {w 0.84 l 0.15}}
@@ -251,7 +253,7 @@ proc draw_change_amp {} {
     change_amp_transistor XMD1 p042l1 5.3   {tie rstbb rstb}
     change_amp_transistor XMD3 h084   8.73  {tie gate rstbb}
     change_amp_transistor XMQ  n042p  11.2  {rstbb rstbb fg}
-    change_amp_transistor XMR  p064   13.49 {out fg gate}
+    change_amp_transistor XMR  p074   13.49 {out fg gate}
     change_amp_transistor XMCA h084   16.07 {tie samp sleep}
     change_amp_transistor XMP3 p22    20.35 {samp out fg}
     change_amp_transistor XMP1 p22    24.26 {samp out fg}

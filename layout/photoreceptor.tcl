@@ -9,7 +9,7 @@ set photoreceptor_devices {
     xma  nfet 1    0.15 1  vss      feedback pd       1.0   0.79  1.105 vss
     xmsf nfet 1    1    1  out      vdda     feedback 1.425 1.215 1.105 vss
     xmsk nfet 1    4    1  vss      out      vsf      2.925 2.715 1.105 vss
-    xms1 nfet 0.42 4    1  vss      pd       sleep    2.925 2.715 0.815 vss
+    xms1 nfet 0.42 8    1  vss      pd       sleep    4.925 4.715 0.815 vss
     xms2 nfet 0.42 0.15 1  vss      feedback sleep    1.0   0.79  0.815 vss
     xms3 nfet 0.42 0.15 1  vss      out      sleep    1.0   0.79  0.815 vss
 }
@@ -17,16 +17,16 @@ set photoreceptor_devices {
 # Low-threshold devices
 set photoreceptor_lvt {xmsf}
 
-# Feedback transistor above the top tracks: eight fingers of 5/0.5, centre, finger pitch
+# Feedback transistor above the top tracks: eight fingers of 4/0.5, centre, finger pitch
 # The photodiode node takes the odd diffusions, which lie inside and are shared.
-set photoreceptor_feedback {x 20.0 y 9.6 w 5 l 0.5 nf 8 pitch 0.79}
+set photoreceptor_feedback {x 20.0 y 9.6 w 4 l 0.5 nf 8 pitch 0.79}
 
 # Routing tracks in metal2: above the row for sources, drains and taps, below for gates
 # The photodiode tracks lie between supply or bias tracks. Beside the feedback or the
 # output track they add to the Miller capacitor and slow the start-up at 20 pA.
 array set photoreceptor_top {vdda 3.4 pd 4.0 vss 4.6 out 5.2 feedback 5.8}
 array set photoreceptor_bottom {feedback -3.4 vpr -4.0 sleep -4.6 vsf -5.2 pd -5.8}
-set photoreceptor_right 36.2
+set photoreceptor_right 40.2
 
 # Paint a rectangle in um
 proc photoreceptor_rect {layer x1 y1 x2 y2} {
@@ -177,10 +177,10 @@ proc draw_photoreceptor {} {
     draw_photoreceptor_feedback
 
     # feedback and photodiode tracks joined at the right end
-    photoreceptor_drop 34.4 $photoreceptor_top(feedback) $photoreceptor_bottom(feedback)
-    photoreceptor_via 34.4 $photoreceptor_top(feedback)
-    photoreceptor_drop 35.6 $photoreceptor_top(pd) $photoreceptor_bottom(pd)
-    photoreceptor_via 35.6 $photoreceptor_top(pd)
+    photoreceptor_drop 38.4 $photoreceptor_top(feedback) $photoreceptor_bottom(feedback)
+    photoreceptor_via 38.4 $photoreceptor_top(feedback)
+    photoreceptor_drop 39.6 $photoreceptor_top(pd) $photoreceptor_bottom(pd)
+    photoreceptor_via 39.6 $photoreceptor_top(pd)
 
     # pins at the left edge
     foreach {net y} [list vdda $photoreceptor_top(vdda) vss $photoreceptor_top(vss) \
