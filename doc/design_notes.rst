@@ -436,6 +436,198 @@ Reset dummy sized to the drawn pixel
    dummy is now 0.64 um wide, and the injection is -0.002 at ff_hot, +0.001 at tt and
    +0.001 at ss_cold.
 
+Thresholds over the light range
+-------------------------------
+
+These notes come from the extracted pixel, with the threshold bench at 20 pA, 2 nA
+and 200 nA (``signoff sim signoff/lervia.toml threshold --samples 0``) unless they say
+otherwise.
+
+Thresholds falling toward 200 nA
+   Before these changes the thresholds at 200 nA were 16 % below those at 2 nA at
+   every corner (ON 0.158 at ff_hot). A DC sweep of the follower output gave 27.6 mV
+   per e-fold at 2 nA and 32.8 mV at 200 nA (tt), so the 4/1 feedback transistor was
+   entering moderate inversion. The follower's body effect added 0.9 % and the loop
+   gain about 0.5 %. Schematic sweeps at tt gave a slope ratio (200 nA against 2 nA)
+   of 1.189 at 4/1, 1.087 at 16/0.5, 1.063 at 40/0.5 and 1.050 at 80/0.5. The feedback
+   transistor is now eight 5/0.5 fingers, with a ratio of 1.067 to 1.073 over the
+   corners. Its gate overlap (about 10 fF) takes the place of the 2.2 x 2.2 um Miller
+   capacitor, and the phase margin is 48.3 degrees at worst (ss_cold, 20 pA).
+
+Photodiode-node leakage at ff_hot
+   At ff_hot and 20 pA the pixel itself leaked 1.89 pA from the photodiode node on top
+   of the photodiode's 2.8 pA of dark current, 1.37 pA of it through the 0.42/1 sleep
+   pull-down. The pull-down is now 0.42/4 (0.64 pA), but the eight feedback fingers'
+   source junctions add 1.32 pA, about 0.2 pA per um2, so the total stays near 1.95 pA.
+
+Follower near its sink's limit
+   With the wide feedback transistor the follower output sat near 0.08 V at 20 pA and
+   ff_hot, where its 1/4 sink leaves saturation, and the follower gain fell to 0.767
+   against 0.811 at 2 nA. An lvt 1/1 follower lifts the output by about 90 mV and
+   lowers every threshold by about 3 %. At ff_hot and 20 pA it brought ON and OFF from
+   0.264 and 0.276 to 0.246 and 0.259.
+
+Narrower feedback fingers
+   Narrower fingers cut the Miller capacitance that sets the lag at 20 pA and the
+   junction area on the photodiode node, but the phase margin and the 200 nA
+   thresholds fall with them. With the lvt follower (ff_hot, 20 pA and 200 nA, ON /
+   OFF): 8 x 5/0.5 gave 0.238 / 0.247 and 0.171 / 0.164 with 48.3 degrees at worst,
+   8 x 4/0.5 gave 0.232 / 0.242 and 0.169 / 0.163 with 46.5 degrees, 8 x 4/0.4 gave
+   0.230 / 0.241 with 45.5 degrees, and 8 x 3.5/0.5 gave 0.229 / 0.240 with 45.5
+   degrees. Eight 2.5/0.25 fingers did not fit the via pitch. The fingers stay at
+   5/0.5, and the layout script now places the diffusion bars from the finger width.
+
+OFF threshold at the dim end
+   With the comparator and change amplifier changes below and the ON branch re-centred
+   (eight ON branches into three diodes), ON lay between 0.170 and 0.237 at every
+   corner and background, and OFF between 0.165 and 0.211 except at ff_hot and 20 pA,
+   where it was 0.246. There the dark current (a factor 1.14), the pixel's own leakage
+   (about 1.10) and the photoreceptor's 30 us lag on the 0.5 per ms ramp (about 0.015)
+   add up, and the next note gives the rest.
+
+Refractory ramp on the photoreceptor bias
+   At ff_hot and 20 pA the OFF threshold lay about 0.009 above ON, the reverse of the
+   order at 200 nA. Saving the photoreceptor nodes in a copy of the threshold bench
+   showed that the slow rstb ramp after each reset coupled into vpr (0.37 fF in the
+   extraction, about 25 pA for the 30 us of the ramp), which raised vpr by 0.15 mV. At
+   20 pA the photoreceptor could not follow, its output dipped 0.35 mV and recovered
+   over about 100 us, and the change amplifier stored the dip as it opened (about 0.008
+   in ln I on each threshold). Most of the coupling lay where the change amplifier's
+   rstb pin ran between its vpr and sleep pins. The pin now enters on the rstb track
+   itself, beside sleep only, and the coupling is 0.078 fF. OFF at ff_hot and 20 pA
+   fell from 0.247 to 0.233, and ON rose from 0.238 to 0.250.
+
+Thresholds centred over the light range
+   With the coupling removed, ON spanned 0.175 to 0.250 and OFF 0.160 to 0.233 at
+   ff_hot. Both spreads are near the 1.5 that 0.24 over 0.16 allows, so each row needs
+   its own centre: ON about 2.5 % lower and OFF about 1.5 % higher. Five ON branches
+   into two diodes (25 nA a unit) lowered ON by 4 %. A little more amplifier current
+   lowers ON and raises OFF together, because it moves both density ratios. A stack of
+   eight unit pfets added to the amplifier branch overshot (OFF 0.2401 at ff_hot and
+   20 pA), one 0.42/16 pfet more so, and a stack of three 0.42/16 pfets gives ON 0.165
+   to 0.237 and OFF 0.163 to 0.237 over every corner and background.
+
+Comparator OFF delay
+--------------------
+
+OFF drain wire load
+   The OFF drain ran on a track in each of channels A and B plus a feed, about 27 um,
+   and carried 6.8 fF of wiring, more than its devices. In copies of the extracted
+   netlist (tt, 2 nA, model bench ramps) removing three quarters of that wiring cut the
+   OFF delay from 29.5 to 18.5 us. A preamplifier pfet of 1/0.5 or 4/0.5 did not help,
+   because a pfet needs about 0.6 V of Vsg at 1.5 nA whatever its width, so the drain
+   must always fall about 0.6 V from vdda.
+
+OFF cascode
+   A 0.42/0.5 pfet cascode on vpb (XMKOFF) now sits between the OFF input pfet and its
+   drain, so the wide pfet's drain and overlap leave the swinging node. The doff track
+   is 2.6 um long (2.51 fF). With the old bias currents the model bench gave an OFF
+   delay of 18.7 us at tt, 24.3 us at ss_cold and 17.4 us at ff_hot. With the OFF sink
+   at twice its old current (see the change amplifier notes) it is 12.5, 13.9 and
+   12.1 us, under the 20 us aimed for at every corner.
+
+Change amplifier reset
+----------------------
+
+These notes come from the extracted pixel (``signoff sim signoff/lervia.toml settle``,
+``late_ack`` and ``model``) unless they say otherwise.
+
+Reset that did not settle after a short acknowledge
+   With the receiver's 1 us acknowledge, the output landed 14.5 mV (tt), 20.8 mV
+   (ff_hot) and 15.8 mV (ss_cold) past its settled reset level after an ON request,
+   and 11.9 to 17.7 mV the other way after an OFF request (``settle``, first run).
+   The diode-connected amplifier restored the floating node with a time constant of
+   about 8 us at 10 nA, and the switch opened 12 to 14 us after the acknowledge fell,
+   with the node still about 0.6 mV short. Twice the amplifier current on the old
+   pixel left 0.005 and -0.011 at tt, twice the follower current alone hardly helped,
+   and three times the amplifier current with twice the follower current left at most
+   0.008 at every corner. The amplifier now runs 30 nA on three 2/2 input units (twice
+   the old current density), and the ON and OFF sinks run twice their old currents so
+   that the mirror ratios and the thresholds are kept. The refractory branch was then
+   cut from thirteen to ten OFF units, which moves the period from 11.7 to 14.0 us to
+   14.0 to 18.2 us and gives the node more time.
+
+Residual shift after a request
+   With the faster reset the output still landed above its settled reset level at
+   ss_cold: 0.0080 to 0.0168 in ln I (settle, whole run), against 0.0044 to 0.0078 at
+   tt and -0.0005 to 0.0062 at ff_hot. About 0.007 of it is the switch injection that
+   the cancelling nfet leaves at ss_cold (below), which the output reaches after the
+   first long hold too. Three further attempts were made at ss_cold:
+
+   1. An amplifier current of 50 nA in place of 30 nA gave 0.0094 to 0.0125.
+   2. Twice the follower current (20 nA) gave 0.0099 to 0.0124, and is kept, because
+      it also shortens the 20 pA start-up at ff_hot from 178 to 164 us. Three times
+      gave 0.0107 to 0.0111.
+   3. A switch driver pfet of twice the width, so that the switch opens earlier in
+      the fall of rstbb, moved the injection by less than 0.001 at every corner.
+
+   4. An lvt switch (0.42/0.35), which conducts properly at ss_cold, injected -0.025
+      (tt), -0.059 (ff_hot) and -0.007 (ss_cold) alone. With the cancelling nfet at
+      0.42/0.15 it left 0.000, -0.018 and +0.010, and at 0.42/0.36 +0.016, +0.013 and
+      +0.015. A linear fit of the two devices' charges gives no pair of sizes that
+      keeps every corner within 0.016, against 0.007 for the present pair, so it was
+      not kept.
+
+   The row stays open at ss_cold with these figures. Its switch charge is nearly
+   gone at ss_cold, where fg sits near 0.70 V, while the cancelling nfet still forms a
+   channel, so a cancelling device whose charge falls as steeply with the node's level
+   would be needed.
+
+Injection cancelled without a dummy on the floating node
+   The reset dummy had both ends on fg, and Magic extracted it with the node's whole
+   diffusion again. Without it, a minimum switch shifted the output by -0.008 (tt),
+   -0.021 (ff_hot) and -0.003 (ss_cold) on the schematic. A pfet with its gate on fg
+   and its channel on rstbb gave a charge that barely follows the node's level, and
+   the extracted pixel showed -0.008, -0.023 and +0.002. An nfet in the same place
+   (its gate on fg, its channel on rstbb, in a gap of the pfet well) follows the
+   node's level as the switch does and over-cancelled by about 0.008 at every corner
+   with the minimum switch. The switch is now 0.64 um wide, and ``late_ack`` gives
+   +0.003 (tt), -0.006 (ff_hot) and +0.008 (ss_cold).
+
+Floating-node leakage
+   With the dummy gone and the switch at 0.64 um, the only p+ diffusion on fg is the
+   switch's drain, and the extracted drain area is its drawn 0.19 um2. The model bench
+   then found a drift of -2.31 V/s at ff_hot (about 80 fA into fg) and -0.038 V/s at
+   tt, so background activity fell from 145 Hz to 21.7 Hz at ff_hot and 0.37 Hz at tt.
+   An n+ diode of 0.36 x 0.36 um on fg overshot to +1.61 V/s (16.3 Hz, toward OFF).
+   The kit's n+ leakage at 70 C is mostly its perimeter, about 84 fA per um, so the
+   smallest contacted diode (0.29 x 0.29 um) still draws about 108 fA against the
+   80 fA of the switch, and leaves +0.78 V/s (7.9 Hz). It is kept, and the stretch
+   row stays open with that figure.
+
+Power-down leakage
+------------------
+
+Per-block supply current
+   The supply bench now feeds the bias generator and each pixel from its own vdda
+   source. At ff_hot, on the extracted pixel, the first run gave 10.2 nA for the bias
+   generator and 134.6 nA for each pixel, 548.7 nA in all.
+
+Long devices in the handshake
+   At ff_hot a 0.15 um pfet that is off leaks about 2 nA at 0.42 um width, 21 nA at
+   0.84 um and 47 nA at 1.68 um, and the request drivers and the clear gate were such
+   devices. Every handshake device that is off in power-down between a rail and a held
+   node is now 0.6 um long. At 0.5 um the centred gate contact left only 0.135 um of
+   met1 beside the source and drain stubs. The planner mirrors XMC6, XFP4 and XFN5 so
+   that the new gate columns still allow a track order in both channels. The
+   handshake draws about 17 pA a pixel in power-down at ff_hot.
+
+Series switch on bias_en
+   The pfet switch in the reference path, gated by sleep, passed the whole 10 nA
+   reference in power-down at ff_hot, and only 7.2 nA when active at ss_cold, because
+   its source is held at vpr about 0.95 V below its well. The switch is now a 1/1 um
+   nfet gated by bias_en, whose source falls until it carries the reference. It
+   carries 10.2 nA at ss_cold and leaks 24 pA at ff_hot in power-down. With the whole
+   reference at ss_cold the refractory period there fell from 18.2 to 13.0 us. The
+   sleep inverter is 0.5 um long.
+
+Supply cuts in the comparators and the change amplifier
+   After the handshake changes each pixel still drew 12.0 nA at ff_hot, from the
+   comparator supply cuts XMCON and XMCOFF (3.6 nA each), the change amplifier's
+   supply cut XMCA (2.9 nA) and its switch driver pfet XMD3 (2.0 nA). XMCON, XMCOFF and
+   the OFF output nfet are now 0.5 um long, and XMCA and XMD3 are hvt pfets, which
+   keep their drawn footprint.
+
 Handshake layout
 ----------------
 
