@@ -8,8 +8,8 @@ Lervia comparator events at two time steps, and the kick on the bias lines
 
 * pixel a ramps up and down, pixel b shares the bias lines and stays dark
 .param background=2n
-.param rate=500 span=0.6
-.param t_up=300u t_down={t_up+span/rate+300u} t_end={t_down+span/rate+300u}
+.param rate=500 span=0.45
+.param t_up=200u t_down={t_up+span/rate+150u} t_end={t_down+span/rate+150u}
 .param step_capped=10n
 .csparam t_up={t_up} t_down={t_down} t_end={t_end} step_capped={step_capped} vdd={vdd}
 

@@ -215,3 +215,91 @@ Every binding row held at every crossing. The refractory period at ff_hot_low,
 at ss_rc_low, 48.1 degrees, is the lowest seen. The stretch power-down row was missed
 at both fast and hot crossings, as at ff_hot. Active power at ff_rc_high comes within
 8 % of the limit, which the specification states at typical only.
+
+Run 3: thresholds over the light range
+--------------------------------------
+
+The drawn pixel, extracted with capacitance only, and the bias generator of the
+schematic, from the commit that holds both thresholds at 20 pA, 2 nA and 200 nA at the
+locked corners (eight 4/0.5 feedback fingers, lvt follower, change amplifier at 30 nA
+with the cancelling nfet, comparator OFF cascode, long devices for power-down). The
+threshold bench now runs at the three backgrounds at every crossing. Command:
+``make crossings``, figures from its ``build/crossings/spec/values.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_cold_high
+     - ff_rc_high
+     - ss_rc_low
+   * - ON threshold, 20 pA, 2 nA, 200 nA (0.16 to 0.24)
+     - 0.242, 0.184, 0.171 (missed)
+     - 0.201, 0.189, 0.175
+     - 0.229, 0.173, 0.161
+     - 0.217, 0.205, 0.190
+   * - OFF threshold, 20 pA, 2 nA, 200 nA (0.16 to 0.24)
+     - 0.227, 0.172, 0.160 (missed)
+     - 0.212, 0.196, 0.181
+     - 0.231, 0.174, 0.162
+     - 0.208, 0.192, 0.177
+   * - Photoreceptor phase margin, worst (at least 45 deg)
+     - 51.7
+     - 46.3
+     - 51.6
+     - 46.2
+   * - Change amplifier phase margin (at least 45 deg)
+     - 93.6
+     - 92.2
+     - 92.4
+     - 93.5
+   * - Wake-up, enable to armed (at most 300 us)
+     - 213.5
+     - 213.5
+     - 213.5
+     - 213.5
+   * - Wake-up latency at 200 pA (at most 1 ms)
+     - 0.012
+     - 0.010
+     - 0.012
+     - 0.010
+   * - Wake-up requests before and after the step, 200 pA and 20 pA (0 and 1)
+     - 0 and 1
+     - 0 and 1
+     - 0 and 1
+     - 0 and 1
+   * - Refractory period (10 to 20 us)
+     - 12.8
+     - 19.9
+     - 14.0
+     - 16.9
+   * - Request held through a late acknowledge
+     - as required
+     - as required
+     - as required
+     - as required
+   * - Reset charge injection (within 0.01)
+     - +0.0036
+     - +0.0073
+     - -0.0023
+     - +0.0128 (missed)
+   * - Active power (at most 1.7 uW)
+     - 0.87 uW
+     - 1.06 uW
+     - 1.20 uW
+     - 0.80 uW
+   * - Power-down current (stretch, at most 5 nA)
+     - 0.53 nA
+     - 0.14 nA
+     - 0.68 nA
+     - 0.03 nA
+
+Three rows were missed, and each is listed in ``signoff/pending``. At ff_hot_low, the
+fast devices at the low supply, the ON threshold at 20 pA is 0.242 and the OFF
+threshold at 200 nA is 0.160 (0.1597), so the spread over the light range there is
+about 1.52, just over the 1.5 that the window allows. At ss_rc_low the reset charge
+injection is +0.0128, because the switch's channel charge nearly vanishes at the low
+supply and the cancelling nfet's does not. The refractory period at ss_cold_high,
+19.9 us, is 0.5 % inside the project's own row. The power-down stretch row now holds
+at every crossing.

@@ -6,9 +6,9 @@ event-driven temporal-contrast pixels. Each pixel watches the logarithm of its
 photocurrent and sends you an ON request when the light has risen by a contrast of
 about 0.2 in ln I since its last event, or an OFF request when it has fallen by as
 much. You acknowledge each request with a 4-phase handshake, and the pixel then resets
-its change amplifier and waits out a refractory period of 10 to 20 us. Between events
-the macro draws about 0.55 uW from its analog supply at typical, and in power-down its requests
-are held low.
+its change amplifier and waits out a refractory period of 14 to 18 us. Between events
+the macro draws about 0.94 uW from its analog supply at typical, and in power-down it
+draws under 1 nA and its requests are held low.
 
 Each pixel follows the TMPDIFF pixel (P. Lichtsteiner and T. Delbruck, "64x64
 Event-Driven Logarithmic Temporal Derivative Silicon Retina", section Pixel Design): a
@@ -78,7 +78,11 @@ its slope S per e-fold of photocurrent, the source follower passes a share a of 
 and the change amplifier multiplies it by its gain G. A comparator trips at a distance
 V\ :sub:`trip` from the reset level, so the threshold is V\ :sub:`trip` / (G a S). The
 photodiode's dark current (40 fA at 27 C, doubling every 7 C) adds to every
-background, so at 70 C a step of 1.32 at 20 pA moves ln I by 0.24 rather than 0.28.
+background, so at 70 C a step of 1.32 at 20 pA moves ln I by 0.24 rather than 0.28, and
+the thresholds at 20 pA, counted in ln of the photocurrent alone, lie above those at
+2 nA. At 200 nA the feedback transistor nears moderate inversion, the slope S rises
+by about 7 %, and the thresholds are a little lower. Both thresholds stay inside
+0.16 to 0.24 from 20 pA to 200 nA at every corner.
 
 Power-down and wake-up
 ----------------------
@@ -100,15 +104,16 @@ Results
 -------
 
 Every figure in this section comes from one whole sign-off run, ``.ci/run`` on a clean
-clone (``signoff run signoff/lervia.toml``, verdict SIGNOFF PASS), unless a table says
-otherwise. In that run the pixel is drawn and extracted by Magic (capacitance only),
-while the bias generator, the sequencer's buffers and the photodiode are schematic
-and the sequencer runs as RTL in Icarus. Because the bias generator is not drawn,
-``signoff`` labels these figures "schematic". The corners are tt (1.80 V, 27 C),
-ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98 V,
-70 C, low resistance and capacitance). Where a bench gives several values at a corner
-(several backgrounds or pixels), the table gives their range. Rows marked own are the
-project's own, beyond the specification's.
+clone (``signoff run signoff/lervia.toml``, verdict SIGNOFF OPEN with the reset-settling
+row at ss_cold pending), unless a table says otherwise. In that run the pixel is drawn
+and extracted by Magic (capacitance only), while the bias generator, the request
+clamps and buffers (kit cells) and the photodiode are schematic and the sequencer runs
+as RTL in Icarus. Because the bias generator is not drawn, ``signoff`` labels these
+figures "schematic". The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
+resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and
+capacitance). Where a bench gives several values at a corner (several pixels or
+cases), the table gives their range. Rows marked own are the project's own, beyond the
+specification's.
 
 .. list-table::
    :header-rows: 1
@@ -119,31 +124,51 @@ project's own, beyond the specification's.
      - tt
      - ss_cold
      - ff_hot
+   * - ON threshold at 20 pA
+     - 0.16 to 0.24 ln
+     - 0.205
+     - 0.212
+     - 0.231
    * - ON threshold at 2 nA
      - 0.16 to 0.24 ln
-     - 0.209
-     - 0.221
-     - 0.183
+     - 0.190
+     - 0.200
+     - 0.175
+   * - ON threshold at 200 nA
+     - 0.16 to 0.24 ln
+     - 0.177
+     - 0.185
+     - 0.163
+   * - OFF threshold at 20 pA
+     - 0.16 to 0.24 ln
+     - 0.203
+     - 0.207
+     - 0.235
    * - OFF threshold at 2 nA
      - 0.16 to 0.24 ln
-     - 0.196
-     - 0.206
-     - 0.195
+     - 0.184
+     - 0.191
+     - 0.177
+   * - OFF threshold at 200 nA
+     - 0.16 to 0.24 ln
+     - 0.171
+     - 0.177
+     - 0.165
    * - ON threshold sigma, 30 samples
      - at most 0.035 ln
-     - 0.0139
+     - 0.0097
      - 
      - 
    * - OFF threshold sigma, 30 samples
      - at most 0.035 ln
-     - 0.012
+     - 0.0117
      - 
      - 
    * - Step of 1.32, latency (20 pA, 2 nA, 200 nA)
      - at most 3 ms
-     - 0.0154 to 0.0546
-     - 0.0238 to 0.0702
-     - 0.0123 to 0.153
+     - 0.0073 to 0.0576
+     - 0.0082 to 0.0494
+     - 0.0066 to 0.0745
    * - Step of 1.32, requests in 5 ms
      - exactly 1
      - 1
@@ -151,24 +176,24 @@ project's own, beyond the specification's.
      - 1
    * - Photoreceptor linearity, 20 pA to 200 nA
      - at most 5 %
-     - 2.1
-     - 2.34
-     - 2.67
+     - 0.84
+     - 0.87
+     - 2.12
    * - Photoreceptor phase margin, quarter decades
      - at least 45 deg
-     - 51.5 to 102
-     - 51.8 to 94.6
-     - 52.2 to 112
+     - 48.1 to 105
+     - 46.3 to 96.7
+     - 51.7 to 117
    * - Photoreceptor start-up at 200 pA
      - at most 300 us
-     - 70.5
-     - 64.9
-     - 89.2
+     - 60.7
+     - 70.6
+     - 58.9
    * - Change amplifier phase margin
      - at least 45 deg
-     - 92.7
-     - 92.3
-     - 94
+     - 92.8
+     - 92.4
+     - 93.6
    * - Enable to armed at 200 pA
      - at most 300 us
      - 214
@@ -181,9 +206,9 @@ project's own, beyond the specification's.
      - 0
    * - Wake-up step latency, 200 pA
      - at most 1 ms
-     - 0.0213
-     - 0.0359
-     - 0.0187
+     - 0.0108
+     - 0.0111
+     - 0.0111
    * - Requests after the wake-up step, 200 pA
      - exactly 1
      - 1
@@ -191,14 +216,14 @@ project's own, beyond the specification's.
      - 1
    * - Active power at 200 pA
      - at most 1.7 uW
-     - 0.549
+     - 0.936
      - 
      - 
-   * - Power-down current (stretch, missed)
+   * - Power-down current (stretch)
      - at most 5 nA
      - 
      - 
-     - 549
+     - 0.681
    * - Whole tile, requests per ramp of 1.0 (typical)
      - 4 to 6
      - 4 to 5
@@ -208,22 +233,22 @@ project's own, beyond the specification's.
      - 4 to 6
      - 4 to 5
      - 4 to 5
-     - 4 to 5
+     - 4 to 6
    * - Model thresholds against the transistors
      - at most 10 %
-     - 1.68
-     - 1.83
-     - 1.52
+     - 2.55
+     - 2.25
+     - 2.19
    * - Background activity, model (stretch, missed)
      - at most 1 Hz
      - 
      - 
-     - 145
+     - 6.08
    * - Photoreceptor start-up at 20 pA (own)
      - at most 180 us
-     - 143
-     - 119
-     - 154
+     - 136
+     - 80.6
+     - 156
    * - Requests before the wake-up step, 20 pA (own)
      - at most 0
      - 0
@@ -251,14 +276,19 @@ project's own, beyond the specification's.
      - 0
    * - Refractory period (own)
      - 10 to 20 us
-     - 14
-     - 18.2 to 18.3
-     - 10.8
+     - 18.0 to 18.1
+     - 16.9 to 17.0
+     - 14.0
    * - Reset charge injection (own)
      - -0.01 to 0.01 ln
-     - 0.00003 to 0.00020
-     - 0.00122 to 0.00135
-     - -0.00199 to -0.00156
+     - 0.0062
+     - 0.0097 to 0.0100
+     - -0.0029 to -0.0025
+   * - Reset settling after a 1 us acknowledge (own, missed at ss_cold)
+     - -0.01 to 0.01 ln
+     - 0.0067 to 0.0068
+     - 0.0103 to 0.0121
+     - -0.0024 to -0.0006
    * - Request count change with a 10 ns step cap (own)
      - at most 0
      - 0
@@ -271,14 +301,41 @@ project's own, beyond the specification's.
      - 0
    * - Refractory period taken into the model (own)
      - 10 to 20 us
-     - 14.1
-     - 18.4
-     - 11.4
+     - 18.1
+     - 17.1
+     - 14.0
 
 The active power and the typical tile row are specified at tt, the two stretch rows at
-ff_hot, and the mismatch rows over 30 fixed-seed samples at tt. The drawn pixel alone
+ff_hot, and the mismatch rows over 30 fixed-seed samples at tt. The reset injection at
+ss_cold lies 0.00003 inside its limit. The drawn pixel alone
 (``signoff run signoff/pixel.toml``) passes DRC with no error, LVS, and its ON
-threshold row. The drawn pixel is 4495 um2, over the 30 x 30 um budget.
+threshold row. The drawn pixel is 4921 um2 without its photodiode, over the budget.
+
+Power-down current
+------------------
+
+The supply bench feeds the bias generator and each pixel from its own vdda source
+(same run, dark, ``enable`` low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ff_hot
+   * - Bias generator
+     - 0.0053 nA
+     - 0.028 nA
+   * - Each pixel
+     - 0.021 nA
+     - 0.163 nA
+   * - Analog tile
+     - 0.090 nA
+     - 0.681 nA
+
+Under static 200 pA light the bias generator draws 152 nA at tt, over the 70 nA
+planned for it, because the change amplifier, ON, follower and refractory branches now
+run two to three times their first currents. The whole tile stays at 0.936 uW.
 
 The sequencer's own checks come from the same run. They have no process corner.
 
@@ -321,75 +378,74 @@ the same whole run.
      - ss_cold
      - ff_hot
    * - Photoreceptor slope S, per e-fold
-     - 33.3 mV
-     - 30.7 mV
-     - 37.4 mV
+     - 33.4 mV
+     - 30.6 mV
+     - 37.5 mV
    * - Follower share a
-     - 0.828
-     - 0.834
-     - 0.818
+     - 0.852
+     - 0.857
+     - 0.843
    * - Photoreceptor bandwidth at 20 pA, 2 nA and 200 nA
-     - 5.2, 238, 370 kHz
-     - 5.4, 202, 256 kHz
-     - 5.7, 212, 334 kHz
+     - 6.0, 220, 336 kHz
+     - 7.5, 234, 338 kHz
+     - 5.5, 190, 299 kHz
    * - Start-up at 20 pA from power-down, three pixels on the bias generator
-     - 134 us
-     - 122 us
-     - 137 us
+     - 129 us
+     - 99 us
+     - 140 us
    * - Change amplifier gain G
+     - 18.5
      - 18.6
-     - 18.7
-     - 18.4
+     - 18.2
    * - Change amplifier time constant
-     - 11.2 us
-     - 16.8 us
-     - 10.6 us
+     - 5.0 us
+     - 5.3 us
+     - 5.1 us
    * - ON and OFF trip points about the reset level
-     - 102, 88 mV
-     - 99, 83 mV
-     - 105, 89 mV
+     - 95, 92 mV
+     - 93, 88 mV
+     - 96, 98 mV
    * - ON and OFF comparator delays
-     - 2.9, 29.5 us
-     - 4.0, 39.1 us
-     - 3.1, 26.3 us
+     - 1.8, 13.2 us
+     - 1.8, 13.8 us
+     - 2.0, 11.7 us
    * - Refractory period
-     - 14.1 us
-     - 18.4 us
-     - 11.4 us
+     - 18.1 us
+     - 17.1 us
+     - 14.0 us
    * - Floating-node drift at the amplifier output
-     - -0.17 V/s
-     - -0.06 V/s
-     - -15.2 V/s
-   * - ON and OFF thresholds, transistors
-     - 0.209, 0.196
-     - 0.221, 0.206
-     - 0.183, 0.195
-   * - ON and OFF thresholds, model
-     - 0.206, 0.193
-     - 0.218, 0.203
-     - 0.181, 0.193
+     - -0.0009 V/s
+     - -0.0058 V/s
+     - +0.59 V/s
+   * - ON and OFF thresholds at 2 nA, transistors
+     - 0.190, 0.184
+     - 0.200, 0.191
+     - 0.175, 0.177
+   * - ON and OFF thresholds at 2 nA, model
+     - 0.185, 0.185
+     - 0.196, 0.191
+     - 0.172, 0.178
    * - Worse error of the two
-     - 1.7 %
-     - 1.8 %
-     - 1.5 %
+     - 2.6 %
+     - 2.2 %
+     - 2.2 %
    * - Background activity (drift over the distance to the trip point)
-     - 1.7 Hz
-     - 0.6 Hz
-     - 145 Hz
+     - 0.0094 Hz
+     - 0.062 Hz
+     - 6.1 Hz
 
-The drift is the leakage of the reset switch's p+ diffusions into the floating node,
-and it is counted on the extracted areas, which the extraction puts at 1.7 times the
-drawn ones. The background activity row (at most 1 Hz at ff_hot) is a stretch row and
-is missed.
+The drift at ff_hot is toward the OFF trip point. The switch's p+ drain leaks about
+80 fA into the floating node there, and the smallest contacted n+ diode on the node
+draws about 108 fA out again. At 27 C and 0 C both are a femtoamp or two. The
+background activity row (at most 1 Hz at ff_hot) is a stretch row and is missed.
 
 The model bench also turns a fan of six 60 degree wedges over an 8 x 8 array of model
 pixels at 2 nA and 10 revolutions per second, for one revolution at each corner. The
 wedges pass 1.0, 0.8, 0.6, 0.4, 0.2 and 0.1 of the light, so each pixel meets five
-darkening borders and one lightening border (ln I up by 2.30) each turn. At tt and
-ss_cold the array gave 368 ON and 622 OFF requests a revolution and none before the fan
-started. At ff_hot it gave 816 ON and 300 OFF, because the drift adds ON requests in
-every wedge and holds OFF requests back. Longer fan runs and a threshold sweep over the
-whole photocurrent range are recorded in ``doc/records.rst``.
+darkening borders and one lightening border (ln I up by 2.30) each turn. The array
+gave 416 ON and 656 OFF requests a revolution at tt, 368 and 610 at ss_cold, and 416
+and 732 at ff_hot, and none before the fan started. Longer fan runs and a threshold
+sweep over the whole photocurrent range are recorded in ``doc/records.rst``.
 
 Plots
 -----
@@ -398,6 +454,12 @@ The plots are made by ``doc/plot_datasheet.py`` from the same whole run (its
 ``spec/values.csv``, the model bench's printed figures and the threshold bench's
 mismatch samples). The layout picture is made by ``doc/plot_layout.py`` from
 ``build/layout/pixel.gds``.
+
+.. figure:: threshold_light.png
+
+   ON and OFF thresholds at 20 pA, 2 nA and 200 nA at each corner, extracted pixel
+   with the schematic bias generator (threshold bench). The shaded band is the
+   specification's 0.16 to 0.24.
 
 .. figure:: photoreceptor_dc.png
 
@@ -421,17 +483,17 @@ mismatch samples). The layout picture is made by ``doc/plot_layout.py`` from
 
 .. figure:: pixel_layout.png
 
-   The drawn pixel, without its photodiode.
+   The drawn pixel, without its photodiode (``doc/plot_layout.py`` on
+   ``build/layout/pixel.gds``).
 
 Schematic and extracted
 -----------------------
 
 The shorter benches were also run with every block as its schematic
 (``signoff sim signoff/lervia.toml threshold model pr_loop ca_loop linearity late_ack
-startup supply --corner tt,ss_cold,ff_hot --schematic --samples 0``). The table sets
-each schematic figure beside the extracted figure of the whole run above. "not run"
-marks a corner at which the whole run does not judge that row. Background activity at
-tt and ss_cold on the extracted pixel is the model bench's printed figure.
+startup supply settle --corner tt,ss_cold,ff_hot --schematic --samples 0``). The table
+sets each schematic figure beside the extracted figure of the whole run above. "not
+run" marks a corner at which that bench does not run.
 
 .. list-table::
    :header-rows: 1
@@ -441,74 +503,77 @@ tt and ss_cold on the extracted pixel is the model bench's printed figure.
      - tt
      - ss_cold
      - ff_hot
-   * - ON threshold at 2 nA
-     - 0.204 / 0.209
-     - 0.212 / 0.221
-     - 0.189 / 0.183
-   * - OFF threshold at 2 nA
-     - 0.17 / 0.196
-     - 0.182 / 0.206
-     - 0.157 / 0.195
+   * - ON threshold, 20 pA to 200 nA
+     - 0.170 to 0.197 / 0.177 to 0.205
+     - 0.177 to 0.204 / 0.185 to 0.212
+     - 0.158 to 0.226 / 0.163 to 0.231
+   * - OFF threshold, 20 pA to 200 nA
+     - 0.156 to 0.182 / 0.171 to 0.203
+     - 0.163 to 0.189 / 0.177 to 0.207
+     - 0.146 to 0.206 / 0.165 to 0.235
    * - Photoreceptor linearity (%)
-     - 2.1 / 2.1
-     - 2.34 / 2.34
-     - 2.67 / 2.67
+     - 0.84 / 0.84
+     - 0.87 / 0.87
+     - 2.12 / 2.12
    * - Photoreceptor phase margin, least (deg)
-     - 52.4 / 51.5
-     - 53.2 / 51.8
-     - 52.5 / 52.2
+     - 48.4 / 48.1
+     - 46.8 / 46.3
+     - 51.7 / 51.7
    * - Start-up at 200 pA (us)
-     - 59.2 / 70.5
-     - 51.9 / 64.9
-     - 76.7 / 89.2
+     - 50.8 / 60.7
+     - 58.0 / 70.6
+     - 49.4 / 58.9
    * - Start-up at 20 pA (us)
-     - 71.2 / 143
-     - 91.3 / 119
-     - 85.5 / 154
+     - 77 / 136
+     - 92 / 81
+     - 120 / 156
    * - Change amplifier phase margin (deg)
-     - 90.2 / 92.7
-     - 90.1 / 92.3
-     - 90.6 / 94
+     - 90.1 / 92.8
+     - 89.9 / 92.4
+     - 90.4 / 93.6
    * - Refractory period (us)
-     - 6.03 to 6.04 / 14
-     - 7.43 to 7.53 / 18.2 to 18.3
-     - 4.35 to 4.51 / 10.8
+     - 7.9 to 8.0 / 18.0 to 18.1
+     - 7.1 / 16.9 to 17.0
+     - 6.3 / 14.0
    * - Reset charge injection (ln)
-     - 0.00655 to 0.00695 / 0.0000 to 0.0002
-     - 0.00291 to 0.00293 / 0.00122 to 0.00135
-     - 0.0144 to 0.0145 / -0.00199 to -0.00156
+     - 0.0122 to 0.0125 / 0.0062
+     - 0.0134 to 0.0139 / 0.0097 to 0.0100
+     - 0.0068 to 0.0104 / -0.0029 to -0.0025
+   * - Reset settling after a 1 us acknowledge (ln)
+     - 0.0109 to 0.0176 / 0.0067 to 0.0068
+     - 0.0066 to 0.0314 / 0.0103 to 0.0121
+     - 0.0071 to 0.0101 / -0.0024 to -0.0006
    * - Model thresholds against the transistors (%)
-     - 0.782 / 1.68
-     - 1.13 / 1.83
-     - 0.423 / 1.52
+     - 0.20 / 2.55
+     - 0.28 / 2.25
+     - 2.66 / 2.19
    * - Background activity, model (Hz)
-     - 1.23 / 1.69
-     - 0.641 / 0.600
-     - 75.2 / 145
+     - 0.0100 / 0.0094
+     - 0.066 / 0.062
+     - 7.56 / 6.08
    * - Active power at 200 pA (uW)
-     - 0.541 / 0.549
-     - 0.321 / not run
-     - 1.56 / not run
+     - 0.930 / 0.936
+     - not run / not run
+     - 1.19 / not run
    * - Power-down current (nA)
-     - 5.11 / not run
-     - 0.0518 / not run
-     - 549 / 549
+     - 0.077 / not run
+     - not run / not run
+     - 0.670 / 0.681
 
-Since the pixel was drawn, its schematic carries no wire loads, and it misses three
-rows that the drawn pixel meets: the refractory period (4.3 to 7.5 us), because the
-starved inverter's timing capacitance includes about 17 fF of drawn wiring on
-``rstb``; the reset injection at ff_hot (0.0145); and the OFF threshold at ff_hot
-(0.157). Treat the extracted figures as the pixel's. The extraction also counts the
-floating node's p+ diffusion at 1.7 times its drawn area, which is why background
-activity at ff_hot is 145 Hz extracted against 75 Hz on the schematic.
+Since the pixel was drawn, its schematic carries no wire loads, and it misses rows that
+the drawn pixel meets: the refractory period (6.3 to 8.0 us), because the starved
+inverter's timing capacitance includes about 17 fF of drawn wiring on ``rstb``, the
+reset injection and settling, which the drawn ramp sets, and the OFF threshold at
+200 nA. Treat the extracted figures as the pixel's.
 
 Open items
 ----------
 
-The pending list (``signoff/pending``) holds what is not met. The OFF comparator
-decides about 30 us after its trip point (26 to 39 us over the corners), against the
-20 us aimed for in the design review, so the OFF threshold rises with the ramp rate
-(0.19 at 0.5 per ms, about 0.25 at 2 per ms on the model). The power-down current is
-549 nA at ff_hot against the 5 nA stretch row, from the minimum-length logic in the
-pixels (5.1 nA at tt). Background activity is 145 Hz at ff_hot against the 1 Hz
-stretch row. Each of these has its attempts recorded in ``doc/design_notes.rst``.
+The pending list (``signoff/pending``) holds what is not met. After an ON or OFF
+request acknowledged in 1 us, the change amplifier output at ss_cold lands 0.010 to
+0.012 in ln I above its settled reset level, against the 0.01 of the project's own
+reset-settling row. Nearly all of it is the switch injection that the cancelling nfet
+leaves at ss_cold, which the output also shows after a long acknowledge (0.00997).
+Background activity is 6.1 Hz at ff_hot against the 1 Hz stretch row. Each of these has
+its attempts recorded in ``doc/design_notes.rst``. The pixel is not yet drawn to tile,
+with its photodiode, and the bias generator and the tile are not drawn.

@@ -128,6 +128,16 @@ Requests lost in the co-simulated sequencer
    gave all four requests, but a run whose requests fall within one analog step can
    lose them again.
 
+Requests lost in the co-simulated clamps
+   After the thresholds were centred, four identical pixels at 20 pA and tt raised
+   their ON requests within one analog step of each other in ``steps``, and the
+   sequencer's clamped outputs came out of d_cosim for one pixel only (raw requests
+   saved in a copy of the deck). The other three waited for an acknowledge that never
+   came and gave no OFF request on the down step. The request clamps are one AND gate
+   each in the RTL, so the bench now builds them from kit ``and2`` cells at
+   transistor level on ``armed``, outside the co-simulation, and all four requests
+   come through. The RTL's own clamps are still checked by the logic bench.
+
 Tile at ss_cold
 ---------------
 
@@ -474,8 +484,14 @@ Narrower feedback fingers
    OFF): 8 x 5/0.5 gave 0.238 / 0.247 and 0.171 / 0.164 with 48.3 degrees at worst,
    8 x 4/0.5 gave 0.232 / 0.242 and 0.169 / 0.163 with 46.5 degrees, 8 x 4/0.4 gave
    0.230 / 0.241 with 45.5 degrees, and 8 x 3.5/0.5 gave 0.229 / 0.240 with 45.5
-   degrees. Eight 2.5/0.25 fingers did not fit the via pitch. The fingers stay at
-   5/0.5, and the layout script now places the diffusion bars from the finger width.
+   degrees. Eight 2.5/0.25 fingers did not fit the via pitch. The layout script now
+   places the diffusion bars from the finger width. Once the thresholds were centred
+   (see below), 8 x 4/0.5 was kept, with a phase margin of 46.3 degrees at ss_cold.
+
+Photodiode pull-down length
+   The 0.42/4 sleep pull-down leaked 0.64 pA from the photodiode node at ff_hot, mostly
+   through its channel. At 0.42/8 both thresholds at ff_hot and 20 pA fell by 0.0016.
+   It is kept, and the photoreceptor row is 4 um longer.
 
 OFF threshold at the dim end
    With the comparator and change amplifier changes below and the ON branch re-centred
@@ -500,12 +516,14 @@ Refractory ramp on the photoreceptor bias
 Thresholds centred over the light range
    With the coupling removed, ON spanned 0.175 to 0.250 and OFF 0.160 to 0.233 at
    ff_hot. Both spreads are near the 1.5 that 0.24 over 0.16 allows, so each row needs
-   its own centre: ON about 2.5 % lower and OFF about 1.5 % higher. Five ON branches
-   into two diodes (25 nA a unit) lowered ON by 4 %. A little more amplifier current
-   lowers ON and raises OFF together, because it moves both density ratios. A stack of
-   eight unit pfets added to the amplifier branch overshot (OFF 0.2401 at ff_hot and
-   20 pA), one 0.42/16 pfet more so, and a stack of three 0.42/16 pfets gives ON 0.165
-   to 0.237 and OFF 0.163 to 0.237 over every corner and background.
+   its own centre. A little more amplifier current lowers ON and raises OFF together,
+   because it moves both density ratios, and a little more ON current raises ON alone.
+   Five ON branches into two diodes (25 nA a unit) lowered ON by 4 %. A stack of eight
+   unit pfets added to the amplifier branch overshot (OFF 0.2401 at ff_hot and 20 pA),
+   one 0.42/16 pfet more so, and a stack of three 0.42/16 pfets gave ON 0.165 to 0.237
+   and OFF 0.163 to 0.237 over every corner and background. With the 8 x 4/0.5
+   feedback fingers, the 0.42/8 pull-down and the 0.74 um reset switch, a stack of two
+   0.42/16 pfets on the ON branch gives ON 0.163 to 0.231 and OFF 0.165 to 0.235.
 
 Comparator OFF delay
 --------------------
@@ -581,8 +599,13 @@ Injection cancelled without a dummy on the floating node
    the extracted pixel showed -0.008, -0.023 and +0.002. An nfet in the same place
    (its gate on fg, its channel on rstbb, in a gap of the pfet well) follows the
    node's level as the switch does and over-cancelled by about 0.008 at every corner
-   with the minimum switch. The switch is now 0.64 um wide, and ``late_ack`` gives
-   +0.003 (tt), -0.006 (ff_hot) and +0.008 (ss_cold).
+   with the minimum switch. At 0.64 um ``late_ack`` gave +0.003 (tt), -0.006 (ff_hot)
+   and +0.007 (ss_cold). Once the rstb pin left the vpr line (see the thresholds
+   notes) the same switch gave +0.0075, +0.001 and +0.0107, because the kick on vpr
+   had been pulling the output down after each reset. The switch is now 0.74 um wide
+   and gives +0.0062, -0.0029 and +0.00997 at worst (whole run), the last 0.00003
+   inside the row's limit. A wider switch moves ff_hot about five times faster than ss_cold and would
+   push the OFF threshold at ff_hot and 20 pA past 0.24.
 
 Floating-node leakage
    With the dummy gone and the switch at 0.64 um, the only p+ diffusion on fg is the
@@ -592,8 +615,10 @@ Floating-node leakage
    An n+ diode of 0.36 x 0.36 um on fg overshot to +1.61 V/s (16.3 Hz, toward OFF).
    The kit's n+ leakage at 70 C is mostly its perimeter, about 84 fA per um, so the
    smallest contacted diode (0.29 x 0.29 um) still draws about 108 fA against the
-   80 fA of the switch, and leaves +0.78 V/s (7.9 Hz). It is kept, and the stretch
-   row stays open with that figure.
+   80 fA of the switch, and leaves +0.78 V/s (7.9 Hz). It is kept. With the switch at
+   0.74 um (see the injection note) the drift is +0.59 V/s and the rate 6.1 Hz at
+   ff_hot, 0.0094 Hz at tt and 0.062 Hz at ss_cold (whole run), and the stretch row
+   stays open with those figures.
 
 Power-down leakage
 ------------------

@@ -4,8 +4,9 @@ Design review
 The plan of the tile was reviewed before any circuit was designed, by reviewers who
 had no part in it and read only the requirements and the plan. They worked concrete
 cases by hand and reported the faults that they could show. The plan was then fixed
-and no requirement was eased. A second reading of the plan added cases S1 and S2, and
-the first landed cells were simulated together at tt and ff_hot, which gave R1 to R3.
+and no requirement was eased. A second reading of the plan added cases S1 and S2, the
+first landed cells were simulated together at tt and ff_hot, which gave R1 to R3, and
+the signed-off tile was read and run again, which gave R4 to R14.
 
 Each row names the bench (a ``[[bench]]`` of ``signoff/lervia.toml``) whose run covers
 the case. A row whose cover is not built yet says so, and the part is listed in
@@ -13,9 +14,9 @@ the case. A row whose cover is not built yet says so, and the part is listed in
 
 The covering run is the ``make check`` run whose figures the README gives, with the
 pixel drawn and extracted (capacitance only) at tt, ss_cold and ff_hot. In that run
-every case held except these, which ``signoff/pending`` lists with their figures: the
-comparator delay of R2 (32 us for the OFF request against the 20 us aimed for), and
-the power-down current of R3, a stretch row (549 nA at ff_hot against 5 nA).
+every case held except the reset settling of R5 at ss_cold and the background
+activity of R8 (a stretch row), which ``signoff/pending`` lists with their figures.
+R9 to R14 are not covered yet.
 
 Review of the plan
 ------------------

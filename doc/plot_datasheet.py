@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots.
 
-Generates doc/photoreceptor_dc.png, doc/step_response.png,
+Generates doc/threshold_light.png, doc/photoreceptor_dc.png, doc/step_response.png,
 doc/threshold_histogram.png and doc/fan_events.png from one whole sign-off run
 (default build/signoff/lervia). Each plot's title names the run folder it came from.
 The rows come from the run's spec/values.csv; the curves are the figures that the
@@ -80,6 +80,37 @@ def plot_dc(run, label, out):
     axis.set_title(f"Photoreceptor DC transfer, {label}", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
+    save(fig, out)
+
+
+# Both thresholds against photocurrent at each corner
+def plot_thresholds(run, label, out):
+    found = {}
+    for row in rows(run):
+        if row["row"] not in ("threshold_on", "threshold_off"):
+            continue
+        where = row["where"].split()
+        if len(where) != 2 or not where[1].startswith("background="):
+            raise PlotError(f"values.csv: threshold row at '{row['where']}' names no background")
+        key = (row["row"], where[0])
+        found.setdefault(key, []).append((float(where[1].split("=")[1]), float(row["value"])))
+    fig, axis = plt.subplots(figsize=(5.5, 3.6))
+    axis.axhspan(0.16, 0.24, color="0.9", zorder=0)
+    colours = {"threshold_on": "tab:red", "threshold_off": "tab:blue"}
+    for name, colour in colours.items():
+        for corner in CORNERS:
+            points = sorted(found.get((name, corner), []))
+            if len(points) < 2:
+                raise PlotError(f"values.csv has fewer than two backgrounds of {name} at {corner}")
+            currents, values = zip(*points)
+            axis.semilogx(currents, values, STYLES[corner], color=colour, marker="o",
+                          markersize=3, label=f"{name.split('_')[1].upper()} {corner}")
+    axis.set_xlabel("photocurrent (A)")
+    axis.set_ylabel("contrast threshold (ln I)")
+    axis.set_ylim(0.14, 0.26)
+    axis.set_title(f"Thresholds over the light range, {label}", fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
     save(fig, out)
 
 
@@ -171,7 +202,8 @@ def main():
     args = parser.parse_args()
     run = Path(args.run)
     rows(run)
-    plots = [("photoreceptor_dc.png", plot_dc), ("step_response.png", plot_steps),
+    plots = [("threshold_light.png", plot_thresholds),
+             ("photoreceptor_dc.png", plot_dc), ("step_response.png", plot_steps),
              ("threshold_histogram.png", plot_histogram), ("fan_events.png", plot_fan)]
     for name, plot in plots:
         print(f"plot_datasheet: writing doc/{name}")

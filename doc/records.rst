@@ -24,36 +24,39 @@ first request.
      - ON, 2 per ms
      - OFF, 2 per ms
    * - 20 pA
-     - 0.210
-     - 0.206
-     - 0.264
-     - 0.302
-   * - 63 pA
-     - 0.208
-     - 0.198
-     - 0.240
-     - 0.270
-   * - 200 pA
-     - 0.206
-     - 0.196
-     - 0.230
-     - 0.260
-   * - 630 pA
-     - 0.205
+     - 0.192
      - 0.195
-     - 0.228
-     - 0.258
-   * - 2 nA to 200 nA
-     - 0.205
-     - 0.194
+     - 0.232
+     - 0.254
+   * - 63 pA
+     - 0.188
+     - 0.188
+     - 0.208
      - 0.226
-     - 0.256
+   * - 200 pA
+     - 0.186
+     - 0.186
+     - 0.200
+     - 0.216
+   * - 630 pA
+     - 0.185
+     - 0.185
+     - 0.196
+     - 0.214
+   * - 2 nA to 200 nA
+     - 0.185
+     - 0.185
+     - 0.196
+     - 0.212 to 0.214
 
-Below about 200 pA the photoreceptor's pole lags the ramp, so the thresholds rise. At
-2 per ms the OFF comparator's delay of about 30 us adds about 0.06, and the OFF
-threshold at 20 pA (0.302) lies outside the specification's 0.16 to 0.24, which holds
-for the 0.5 per ms ramps of the ``threshold`` bench. The step of 1.32 at 20 pA is
-judged on the transistors by ``steps`` and ``wakeup``.
+Below about 200 pA the photoreceptor's pole lags the ramp, so the thresholds rise.
+The model takes its slope at 2 nA and carries the dark current, which is 40 fA at tt, so
+it does not show the fall of the transistors' thresholds toward 200 nA or their rise at
+20 pA and 70 C, which the ``threshold`` bench measures at every corner. At 2 per ms the
+OFF comparator's delay of about 13 us adds about 0.02, and the OFF threshold at 20 pA
+(0.254) lies outside the specification's 0.16 to 0.24, which holds for the 0.5 per ms
+ramps of the ``threshold`` bench. The step of 1.32 at 20 pA is judged on the
+transistors by ``steps`` and ``wakeup``.
 
 Fan
 ---
@@ -77,37 +80,37 @@ request is counted against the wedge whose leading border is nearest.
      - 50 rev/s
    * - 0 (1.0)
      - up by 2.30
-     - 1820 ON, 0 OFF
-     - 1820 ON, 0 OFF
-     - 1740 ON, 0 OFF
+     - 2060 ON, 0 OFF
+     - 2060 ON, 0 OFF
+     - 1920 ON, 0 OFF
    * - 1 (0.8)
      - down by 0.22
-     - 0 ON, 0 OFF
-     - 0 ON, 0 OFF
-     - 0 ON, 20 OFF
+     - 0 ON, 240 OFF
+     - 0 ON, 240 OFF
+     - 0 ON, 180 OFF
    * - 2 (0.6)
      - down by 0.29
-     - 0 ON, 321 OFF
-     - 0 ON, 627 OFF
-     - 0 ON, 608 OFF
+     - 0 ON, 396 OFF
+     - 0 ON, 396 OFF
+     - 0 ON, 454 OFF
    * - 3 (0.4)
      - down by 0.41
-     - 0 ON, 643 OFF
-     - 0 ON, 563 OFF
-     - 0 ON, 491 OFF
+     - 0 ON, 566 OFF
+     - 0 ON, 565 OFF
+     - 0 ON, 546 OFF
    * - 4 (0.2)
      - down by 0.69
-     - 0 ON, 1176 OFF
-     - 0 ON, 973 OFF
-     - 0 ON, 967 OFF
+     - 0 ON, 1187 OFF
+     - 0 ON, 1187 OFF
+     - 0 ON, 1075 OFF
    * - 5 (0.1)
      - down by 0.69
-     - 20 ON, 938 OFF
-     - 20 ON, 939 OFF
-     - 20 ON, 939 OFF
+     - 20 ON, 940 OFF
+     - 20 ON, 940 OFF
+     - 20 ON, 940 OFF
 
-No request came before the fan started at any speed. The 0.8 border (contrast 0.8:1)
-moves ln I by 0.22. That is close to the OFF threshold of about 0.19 plus the part of
-the last rise that fell short of an ON threshold, so it gives almost no events. The 20
-ON requests counted against wedge 5 (four a revolution) were not traced to their
-pixels.
+No request came before the fan started at any speed. With the model's thresholds now
+near 0.185, the 0.8 border (ln I down by 0.22) gives 240 OFF requests in 320 pixel
+passes (five revolutions of 64 pixels) at 2 and 10 rev/s, where the earlier parameters
+gave none. The 20 ON requests counted against wedge 5 (four a revolution) were not
+traced to their pixels.

@@ -25,53 +25,58 @@ photoreceptors settle, arms the pixels and clamps the requests in power-down.
 ## Results
 
 Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone,
-which ends in SIGNOFF PASS for both configurations. The pixel is drawn and extracted
-(capacitance only); the bias generator and the sequencer's buffers are schematic and
-the sequencer is RTL, so `signoff` labels the tile's figures "schematic". The corners
-are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). The
-worst value is given with the corner where it occurs. `doc/datasheet.rst` gives every
-row at every corner, the model's parameters and the plots.
+which ends in SIGNOFF PASS for the drawn pixel (`signoff/pixel.toml`) and SIGNOFF OPEN
+for the tile (`signoff/lervia.toml`), with only the reset-settling row at ss_cold on
+the pending list. Only the pixel is drawn: the tile's figures come from the extracted
+pixel (capacitance only) with the schematic bias generator, the sequencer in RTL and
+its request clamps and buffers as kit cells at transistor level, so `signoff` labels
+them "schematic". The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and
+ff_hot (ff, 1.98 V, 70 C). The worst value is given with the corner where it occurs,
+and `doc/datasheet.rst` gives every row at every corner, the model's parameters and
+the plots.
 
 | Row | Limit | Worst | Corner |
 | --- | --- | --- | --- |
-| ON threshold | 0.16 to 0.24 | 0.183 (range 0.183 to 0.221) | ff_hot |
-| OFF threshold | 0.16 to 0.24 | 0.195 (range 0.195 to 0.206) | ff_hot |
-| ON threshold sigma, 30 samples | at most 0.035 | 0.0139 | tt |
-| OFF threshold sigma, 30 samples | at most 0.035 | 0.0120 | tt |
-| Step of 1.32, latency at 20 pA, 2 nA, 200 nA | at most 3 ms | 0.153 ms | ff_hot, 20 pA |
+| ON threshold, 20 pA, 2 nA and 200 nA | 0.16 to 0.24 | 0.163 (range 0.163 to 0.231) | ff_hot, 200 nA |
+| OFF threshold, 20 pA, 2 nA and 200 nA | 0.16 to 0.24 | 0.235 (range 0.165 to 0.235) | ff_hot, 20 pA |
+| ON threshold sigma, 30 samples | at most 0.035 | 0.0097 | tt |
+| OFF threshold sigma, 30 samples | at most 0.035 | 0.0117 | tt |
+| Step of 1.32, latency at 20 pA, 2 nA, 200 nA | at most 3 ms | 0.0745 ms | ff_hot |
 | Step of 1.32, requests in 5 ms | exactly 1 | 1 | every corner |
-| Photoreceptor linearity | at most 5 % | 2.67 % | ff_hot |
-| Photoreceptor phase margin, quarter decades | at least 45 deg | 51.5 deg | tt |
-| Photoreceptor start-up at 200 pA | at most 300 us | 89.2 us | ff_hot |
-| Change amplifier phase margin | at least 45 deg | 92.3 deg | ss_cold |
+| Photoreceptor linearity | at most 5 % | 2.12 % | ff_hot |
+| Photoreceptor phase margin, quarter decades | at least 45 deg | 46.3 deg | ss_cold, 20 pA |
+| Photoreceptor start-up at 200 pA | at most 300 us | 70.6 us | ss_cold |
+| Change amplifier phase margin | at least 45 deg | 92.4 deg | ss_cold |
 | Wake-up, enable to armed at 200 pA | at most 300 us | 214 us | every corner |
 | Wake-up, requests before the step | 0 | 0 | every corner |
-| Wake-up, step latency | at most 1 ms | 0.036 ms | ss_cold |
+| Wake-up, step latency | at most 1 ms | 0.011 ms | ss_cold, ff_hot |
 | Wake-up, requests after the step | exactly 1 | 1 | every corner |
-| Active power at 200 pA | at most 1.7 uW | 0.549 uW | tt |
-| Power-down current (stretch) | at most 5 nA | 549 nA, missed | ff_hot |
-| Whole tile, requests per ramp of 1.0 | 4 to 6 | 4 (range 4 to 5) | every corner |
-| Model thresholds against the transistors | at most 10 % | 1.8 % | ss_cold |
-| Background activity, model (stretch) | at most 1 Hz | 145 Hz, missed | ff_hot |
+| Active power at 200 pA | at most 1.7 uW | 0.936 uW | tt |
+| Power-down current (stretch) | at most 5 nA | 0.681 nA | ff_hot |
+| Whole tile, requests per ramp of 1.0 | 4 to 6 | 4 (range 4 to 6) | every corner |
+| Model thresholds against the transistors | at most 10 % | 2.55 % | tt |
+| Background activity, model (stretch) | at most 1 Hz | 6.08 Hz, missed | ff_hot |
 | Sequencer bench failures | 0 | 0 | one run |
 | Unknown outputs after reset | 0 | 0 | one run |
 | Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | 3.12 ns | one run |
 | Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | 0.166 ns | one run |
 | Routing and antenna violations | 0 | 0 | one run |
-| Start-up at 20 pA (own row) | at most 180 us | 154 us | ff_hot |
+| Start-up at 20 pA (own row) | at most 180 us | 156 us | ff_hot |
 | Wake-up at 20 pA, requests before and after the step (own rows) | 0 and 1 | 0 and 1 | every corner |
 | Request held through a 200 us acknowledge (own rows) | 1 request, none dropped or swapped | as required | every corner |
-| Refractory period (own row) | 10 to 20 us | 10.8 to 18.3 us | ff_hot, ss_cold |
-| Refractory period taken into the model (own row) | 10 to 20 us | 11.4 to 18.4 us | ff_hot, ss_cold |
-| Reset charge injection (own row) | within 0.01 | -0.0020 (range -0.0020 to 0.0014) | ff_hot |
+| Refractory period (own row) | 10 to 20 us | 14.0 to 18.1 us | ff_hot, tt |
+| Refractory period taken into the model (own row) | 10 to 20 us | 14.0 to 18.1 us | ff_hot, tt |
+| Reset charge injection (own row) | within 0.01 | 0.00997 (range -0.0029 to 0.0100) | ss_cold |
+| Reset settling after a 1 us acknowledge (own row) | within 0.01 | 0.0121, missed (range -0.0024 to 0.0121) | ss_cold |
 | Requests at the default and a 10 ns time step (own rows) | equal, none from a dark pixel | equal, none | every corner |
 
-The drawn pixel alone (`signoff run signoff/pixel.toml`) passes DRC and LVS and its
-ON threshold row. All four planted faults (a bias generator diode, a refractory
-mirror, a sequencer counter and a swapped drain in the layout) are caught. The two
-stretch rows and the OFF comparator's delay stay open, each with its attempts in
-`doc/design_notes.rst`, and are listed with their reasons in `signoff/pending`, which
-`.ci/run` prints. CI took 904 s on 8 cores.
+The drawn pixel alone passes DRC and LVS, its ON threshold row and its planted layout
+fault. The tile's four planted faults (a bias generator diode, a refractory mirror, an
+ON mirror diode and a sequencer counter) are caught. The reset-settling row at ss_cold
+and the background-activity stretch row stay open, with their attempts in
+`doc/design_notes.rst`, and are listed in `signoff/pending`, which `.ci/run` prints,
+together with the parts that are not built yet. In power-down at ff_hot the bias
+generator draws 0.028 nA and each pixel 0.163 nA. CI took 1490 s on 8 cores.
 
 ## Use
 
@@ -120,7 +125,7 @@ Redraw the datasheet plots from a whole run (needs matplotlib):
 | OpenROAD flow scripts under `FLOW_HOME`, with Yosys and OpenROAD | places and routes the sequencer on `sky130hd` |
 | SKY130 PDK under `PDK_ROOT` | device models and `sky130_fd_sc_hd` |
 | Python 3 with numpy and pytest | event measurements, the model bench and their tests |
-| matplotlib | the datasheet plots (`doc/plot_datasheet.py`), outside CI |
+| matplotlib | the datasheet plots (`doc/plot_datasheet.py`), outside CI (`pip install matplotlib`) |
 | Magic | draws the pixel from `layout/pixel.tcl` with the kit's device generators |
 | Netgen | LVS of the drawn pixel, run by `signoff` |
 | KLayout (Python module) | the layout picture in `doc/` |
