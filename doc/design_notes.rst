@@ -3,9 +3,11 @@ Design notes
 
 Each note records a failure met while designing the tile, its cause and the fix.
 Figures come from schematic simulations with ``signoff sim`` at the corner named,
-except in the section on the drawn pixel in the tile and in the layout sections,
-where they come from the extracted pixel or the block's own extraction, as each note
-says.
+except in the section on the drawn pixel in the tile, the layout sections and the
+sections on the light range, the comparator delay, the change amplifier reset and
+power-down leakage, where they come from the extracted pixel or the block's own
+extraction, as each note says. A note that names the whole run means the ``.ci/run``
+run that the datasheet gives.
 
 Bias generator and supply
 -------------------------

@@ -185,22 +185,24 @@ yet.
        threshold rose to 0.271 at ff_hot. The follower output moved 16 % more per
        e-fold at 200 nA than at 2 nA.
      - threshold rows
-     - The feedback transistor is eight 5/0.5 fingers, deep in weak inversion at
-       200 nA, the follower is an lvt device clear of its sink's limit, and the ON
-       branch is re-centred. OFF at ff_hot and 20 pA stays above 0.24 (see
-       ``signoff/pending``).
+     - The feedback transistor is eight 4/0.5 fingers, near weak inversion at
+       200 nA, the follower is an lvt device clear of its sink's limit, the
+       photodiode pull-down is 8 um long, the change amplifier's rstb pin no longer
+       runs beside vpr, and both rows are centred by the mirror ratios: ON 0.163 to
+       0.231 and OFF 0.165 to 0.235 over every corner and background.
      - ``threshold`` at 20 pA, 2 nA and 200 nA at every corner (rows
-       ``threshold_on`` and ``threshold_off``)
+       ``threshold_on`` and ``threshold_off``), and the planted fault
+       ``extra_on_diode``
    * - R5
      - After a 1 us acknowledge the amplifier output landed 17 to 23 mV past its
        reset level, because the floating node was still short of balance when the
        switch opened.
      - every threshold after an event
      - The amplifier runs three times its old current on three input units, the ON
-       and OFF sinks twice theirs, and the refractory period is 14 to 18 us. The
-       ON case at ss_cold is still above 0.01 (see ``signoff/pending``).
-     - ``settle`` at every corner (row ``reset_settling``), and the planted fault
-       ``single_amplifier_branch``
+       and OFF sinks about twice theirs, the follower twice its, and the refractory
+       period is 14 to 18 us. The output still lands 0.010 to 0.012 high at ss_cold,
+       nearly all of it switch injection (see ``signoff/pending``).
+     - ``settle`` at every corner (row ``reset_settling``)
    * - R6
      - The reset dummy had source and drain on fg, and Magic extracted it with the
        node's whole diffusion again. Corrected, the tile's 20 pA pixel gave 3
@@ -215,7 +217,8 @@ yet.
      - power-down row (stretch)
      - Every device that is off in power-down between a supply and a held node is
        0.5 um long or more, or hvt, and the reference switch is an nfet on
-       ``bias_en``. The supply bench prints each block's power-down current.
+       ``bias_en``. The supply bench prints each block's power-down current: 0.681 nA
+       for the tile at ff_hot.
      - ``supply`` at every corner (``powerdown_na``, ``powerdown_biasgen_na``,
        ``powerdown_pixel0_na`` to ``powerdown_pixel3_na``)
    * - R8
@@ -224,7 +227,7 @@ yet.
      - background row (stretch)
      - The switch's drain is the only p+ diffusion on fg, and the smallest contacted
        n+ diode draws the leakage out again, slightly more than cancelling it at
-       ff_hot.
+       ff_hot: 6.1 Hz there, 0.0094 Hz at tt (stretch row, listed).
      - ``model`` at every corner (``drift_v_per_s`` and ``ba_rate_hz``)
    * - R2
      - The OFF comparator decided about 30 us after its trip point at tt.
