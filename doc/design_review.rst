@@ -4,8 +4,9 @@ Design review
 The plan of the tile was reviewed before any circuit was designed, by reviewers who
 had no part in it and read only the requirements and the plan. They worked concrete
 cases by hand and reported the faults that they could show. The plan was then fixed
-and no requirement was eased. A second reading of the plan added cases S1 and S2, and
-the first landed cells were simulated together at tt and ff_hot, which gave R1 to R3.
+and no requirement was eased. A second reading of the plan added cases S1 and S2, the
+first landed cells were simulated together at tt and ff_hot, which gave R1 to R3, and
+the signed-off tile was read and run again, which gave R4 to R14.
 
 Each row names the bench (a ``[[bench]]`` of ``signoff/lervia.toml``) whose run covers
 the case. A row whose cover is not built yet says so, and the part is listed in
@@ -13,9 +14,9 @@ the case. A row whose cover is not built yet says so, and the part is listed in
 
 The covering run is the ``make check`` run whose figures the README gives, with the
 pixel drawn and extracted (capacitance only) at tt, ss_cold and ff_hot. In that run
-every case held except these, which ``signoff/pending`` lists with their figures: the
-comparator delay of R2 (32 us for the OFF request against the 20 us aimed for), and
-the power-down current of R3, a stretch row (549 nA at ff_hot against 5 nA).
+every case held except the reset settling of R5 at ss_cold and the background
+activity of R8 (a stretch row), which ``signoff/pending`` lists with their figures.
+R9 to R14 are not covered yet.
 
 Review of the plan
 ------------------
@@ -184,22 +185,24 @@ yet.
        threshold rose to 0.271 at ff_hot. The follower output moved 16 % more per
        e-fold at 200 nA than at 2 nA.
      - threshold rows
-     - The feedback transistor is eight 5/0.5 fingers, deep in weak inversion at
-       200 nA, the follower is an lvt device clear of its sink's limit, and the ON
-       branch is re-centred. OFF at ff_hot and 20 pA stays above 0.24 (see
-       ``signoff/pending``).
+     - The feedback transistor is eight 4/0.5 fingers, near weak inversion at
+       200 nA, the follower is an lvt device clear of its sink's limit, the
+       photodiode pull-down is 8 um long, the change amplifier's rstb pin no longer
+       runs beside vpr, and both rows are centred by the mirror ratios: ON 0.163 to
+       0.231 and OFF 0.165 to 0.235 over every corner and background.
      - ``threshold`` at 20 pA, 2 nA and 200 nA at every corner (rows
-       ``threshold_on`` and ``threshold_off``)
+       ``threshold_on`` and ``threshold_off``), and the planted fault
+       ``extra_on_diode``
    * - R5
      - After a 1 us acknowledge the amplifier output landed 17 to 23 mV past its
        reset level, because the floating node was still short of balance when the
        switch opened.
      - every threshold after an event
      - The amplifier runs three times its old current on three input units, the ON
-       and OFF sinks twice theirs, and the refractory period is 14 to 18 us. The
-       ON case at ss_cold is still above 0.01 (see ``signoff/pending``).
-     - ``settle`` at every corner (row ``reset_settling``), and the planted fault
-       ``single_amplifier_branch``
+       and OFF sinks about twice theirs, the follower twice its, and the refractory
+       period is 14 to 18 us. The output still lands 0.010 to 0.012 high at ss_cold,
+       nearly all of it switch injection (see ``signoff/pending``).
+     - ``settle`` at every corner (row ``reset_settling``)
    * - R6
      - The reset dummy had source and drain on fg, and Magic extracted it with the
        node's whole diffusion again. Corrected, the tile's 20 pA pixel gave 3
@@ -214,7 +217,8 @@ yet.
      - power-down row (stretch)
      - Every device that is off in power-down between a supply and a held node is
        0.5 um long or more, or hvt, and the reference switch is an nfet on
-       ``bias_en``. The supply bench prints each block's power-down current.
+       ``bias_en``. The supply bench prints each block's power-down current: 0.681 nA
+       for the tile at ff_hot.
      - ``supply`` at every corner (``powerdown_na``, ``powerdown_biasgen_na``,
        ``powerdown_pixel0_na`` to ``powerdown_pixel3_na``)
    * - R8
@@ -223,7 +227,7 @@ yet.
      - background row (stretch)
      - The switch's drain is the only p+ diffusion on fg, and the smallest contacted
        n+ diode draws the leakage out again, slightly more than cancelling it at
-       ff_hot.
+       ff_hot: 6.1 Hz there, 0.0094 Hz at tt (stretch row, listed).
      - ``model`` at every corner (``drift_v_per_s`` and ``ba_rate_hz``)
    * - R2
      - The OFF comparator decided about 30 us after its trip point at tt.
