@@ -142,23 +142,21 @@ Review of the first cells
        the OFF sink ran at a quarter of its planned current.
      - threshold rows
      - Trip points set about the settled reset level by the mirror ratios and the
-       comparator widths (extracted pixel: ON 0.183 to 0.221, OFF 0.195 to 0.206 over
-       the corners). The OFF request still comes about 30 us after its trip point at
-       tt, above the 20 us aimed for, after the attempts in the design notes, and is
-       listed in ``signoff/pending``.
+       comparator widths (extracted pixel: ON 93 to 96 mV and OFF 88 to 98 mV from
+       the reset level over the corners). The OFF delay is under 20 us since the
+       review of the signed-off tile (see its R2 row below).
      - ``threshold`` at every corner, and ``model`` at every corner, which prints
        the trip points about the reset level (``trip_on_mv``, ``trip_off_mv``) and the
-       comparator delays (``delay_on_us``, ``delay_off_us``: 2.9 to 4.0 us and 26 to
-       39 us)
+       comparator delays (``delay_on_us``, ``delay_off_us``: 1.8 to 2.0 us and 11.7
+       to 13.8 us)
    * - R3
      - With the biases off the amplifier output floated near 1.6 V and the
        comparator pfets conducted into their drain clamps, 141 nA at ff_hot.
      - power-down row
      - In power-down the change amplifier output is pulled to vss, each comparator
        input pfet is cut at its source, and the comparator drains are clamped low,
-       so no pfet conducts into a clamp. The remaining power-down current at ff_hot
-       is subthreshold leakage of minimum-length logic (stretch row, listed, with
-       three attempts on the schematic in the design notes).
+       so no pfet conducts into a clamp. The minimum-length logic that leaked at
+       ff_hot is now long or hvt (see R7 below).
      - ``supply`` at every corner (``powerdown_na``)
 
 Review of the signed-off tile
