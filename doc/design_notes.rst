@@ -462,15 +462,17 @@ Thresholds falling toward 200 nA
    entering moderate inversion. The follower's body effect added 0.9 % and the loop
    gain about 0.5 %. Schematic sweeps at tt gave a slope ratio (200 nA against 2 nA)
    of 1.189 at 4/1, 1.087 at 16/0.5, 1.063 at 40/0.5 and 1.050 at 80/0.5. The feedback
-   transistor is now eight 5/0.5 fingers, with a ratio of 1.067 to 1.073 over the
+   transistor was made eight 5/0.5 fingers, with a ratio of 1.067 to 1.073 over the
    corners. Its gate overlap (about 10 fF) takes the place of the 2.2 x 2.2 um Miller
-   capacitor, and the phase margin is 48.3 degrees at worst (ss_cold, 20 pA).
+   capacitor, and the phase margin was 48.3 degrees at worst (ss_cold, 20 pA). The
+   fingers were later narrowed to 4 um (see below).
 
 Photodiode-node leakage at ff_hot
    At ff_hot and 20 pA the pixel itself leaked 1.89 pA from the photodiode node on top
    of the photodiode's 2.8 pA of dark current, 1.37 pA of it through the 0.42/1 sleep
-   pull-down. The pull-down is now 0.42/4 (0.64 pA), but the eight feedback fingers'
-   source junctions add 1.32 pA, about 0.2 pA per um2, so the total stays near 1.95 pA.
+   pull-down. At 0.42/4 the pull-down leaked 0.64 pA, but the eight 5 um feedback
+   fingers' source junctions added 1.32 pA, about 0.2 pA per um2, so the total stayed
+   near 1.95 pA.
 
 Follower near its sink's limit
    With the wide feedback transistor the follower output sat near 0.08 V at 20 pA and
@@ -569,10 +571,11 @@ Reset that did not settle after a short acknowledge
 
 Residual shift after a request
    With the faster reset the output still landed above its settled reset level at
-   ss_cold: 0.0080 to 0.0168 in ln I (settle, whole run), against 0.0044 to 0.0078 at
-   tt and -0.0005 to 0.0062 at ff_hot. About 0.007 of it is the switch injection that
-   the cancelling nfet leaves at ss_cold (below), which the output reaches after the
-   first long hold too. Three further attempts were made at ss_cold:
+   ss_cold: 0.0080 to 0.0168 in ln I (settle, first whole run after these changes),
+   against 0.0044 to 0.0078 at tt and -0.0005 to 0.0062 at ff_hot. About 0.007 of it
+   was the switch injection that the cancelling nfet leaves at ss_cold (below), which
+   the output reaches after the first long hold too. Four further attempts were made
+   at ss_cold:
 
    1. An amplifier current of 50 nA in place of 30 nA gave 0.0094 to 0.0125.
    2. Twice the follower current (20 nA) gave 0.0099 to 0.0124, and is kept, because
@@ -580,7 +583,6 @@ Residual shift after a request
       gave 0.0107 to 0.0111.
    3. A switch driver pfet of twice the width, so that the switch opens earlier in
       the fall of rstbb, moved the injection by less than 0.001 at every corner.
-
    4. An lvt switch (0.42/0.35), which conducts properly at ss_cold, injected -0.025
       (tt), -0.059 (ff_hot) and -0.007 (ss_cold) alone. With the cancelling nfet at
       0.42/0.15 it left 0.000, -0.018 and +0.010, and at 0.42/0.36 +0.016, +0.013 and
@@ -588,7 +590,9 @@ Residual shift after a request
       keeps every corner within 0.016, against 0.007 for the present pair, so it was
       not kept.
 
-   The row stays open at ss_cold with these figures. Its switch charge is nearly
+   In the final whole run the row gives 0.0067 to 0.0068 at tt, -0.0024 to -0.0006 at
+   ff_hot and 0.0103 to 0.0121 at ss_cold, where the injection alone is 0.00997, and
+   it stays open at ss_cold. The switch charge is nearly
    gone at ss_cold, where fg sits near 0.70 V, while the cancelling nfet still forms a
    channel, so a cancelling device whose charge falls as steeply with the node's level
    would be needed.
@@ -606,8 +610,8 @@ Injection cancelled without a dummy on the floating node
    notes) the same switch gave +0.0075, +0.001 and +0.0107, because the kick on vpr
    had been pulling the output down after each reset. The switch is now 0.74 um wide
    and gives +0.0062, -0.0029 and +0.00997 at worst (whole run), the last 0.00003
-   inside the row's limit. A wider switch moves ff_hot about five times faster than ss_cold and would
-   push the OFF threshold at ff_hot and 20 pA past 0.24.
+   inside the row's limit. A wider switch moves ff_hot about five times faster than
+   ss_cold and would push the OFF threshold at ff_hot and 20 pA past 0.24.
 
 Floating-node leakage
    With the dummy gone and the switch at 0.64 um, the only p+ diffusion on fg is the
@@ -653,7 +657,9 @@ Supply cuts in the comparators and the change amplifier
    comparator supply cuts XMCON and XMCOFF (3.6 nA each), the change amplifier's
    supply cut XMCA (2.9 nA) and its switch driver pfet XMD3 (2.0 nA). XMCON, XMCOFF and
    the OFF output nfet are now 0.5 um long, and XMCA and XMD3 are hvt pfets, which
-   keep their drawn footprint.
+   keep their drawn footprint. In the whole run the tile draws 0.681 nA in power-down
+   at ff_hot (0.028 nA the bias generator, 0.163 nA each pixel), under the 5 nA
+   stretch row.
 
 Handshake layout
 ----------------
