@@ -696,6 +696,13 @@ Logic edges on the refractory bias line
    vrefr gates. The coupling from logic nets to vrefr fell to 2.16 fF, of which
    0.68 fF is the pixel's pin wiring, and the kick to about 20 mV.
 
+Layout planners removed
+   The handshake and comparator tables were written by two planners that read the
+   cells' netlists, so a netlist change could move the drawing without anyone placing
+   it. The planners and their reader are removed. The tables stay as they were last
+   written (the extraction and LVS are unchanged), they are now edited by hand, and
+   LVS in ``signoff/pixel.toml`` checks the drawing against the schematic.
+
 Comparators layout
 ------------------
 

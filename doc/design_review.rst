@@ -16,7 +16,7 @@ The covering run is the ``make check`` run whose figures the README gives, with 
 pixel drawn and extracted (capacitance only) at tt, ss_cold and ff_hot. In that run
 every case held except the reset settling of R5 at ss_cold and the background
 activity of R8 (a stretch row), which ``signoff/pending`` lists with their figures.
-R9 to R14 are not covered yet.
+R9 to R12 and R14 are not covered yet.
 
 Review of the plan
 ------------------
@@ -165,9 +165,9 @@ Review of the signed-off tile
 The signed-off tile, the drawn pixel, the model, the sequencer and its flow were read
 and run again at other light levels, with a short acknowledge, with the supply split
 by block, and on the extraction with one corrected junction area. R4 to R8 and the
-comparator delay of R2 are fixed or measured by the rows named below. R9 to R14 ask
-for the redrawn, tileable pixel, the drawn tile and the macro, and are not covered
-yet.
+comparator delay of R2 are fixed or measured by the rows named below, and R13 by the
+removal of the layout planners. R9 to R12 and R14 ask for the redrawn, tileable pixel,
+the drawn tile and the sequencer's power, and are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -259,8 +259,11 @@ yet.
    * - R13
      - The pixel layout uses planners that read the netlist.
      - against the short layout script
-     - Not fixed yet: the layout is to be written by hand for each block.
-     - not covered yet
+     - The planners and their netlist reader are removed. The handshake and
+       comparator scripts keep their device positions and tracks as tables placed
+       by hand, and LVS checks the drawing against the schematic.
+     - LVS in ``signoff/pixel.toml``, and ``tests/test_layout_sources.py`` (only
+       Magic scripts in ``layout/``, none of which reads a netlist)
    * - R14
      - The routed sequencer draws 1.27 uW at typical with its 1 MHz clock.
      - macro power

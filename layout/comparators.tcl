@@ -6,8 +6,8 @@
 # net, and the side whose rail terminal also lands on a supply track in the
 # channel. Track 0 of a channel lies next to its upper row. Feeds are met1 columns
 # right of the rows, given as net, x, lowest and highest channel, and whether the
-# net leaves at the bottom edge. Regenerate all four tables with
-# layout/plan_comparators.py after a change of row order.
+# net leaves at the bottom edge. The positions are kept by hand, and LVS checks
+# the drawing against the schematic.
 set comparators_devices {
     {XMSON nfet_01v8 0.42 0.15 N1 2.395 vss sleep don -}
     {XMNON1 nfet_01v8 1 4 N1 5.360 don von vss -}

@@ -3,8 +3,8 @@
 # Device rows and channel tracks
 # Rows: A_N and A_P face channel A, B_P and B_N face channel B. Each entry is
 # name, model, w, l, row, gate centre x, left net, gate net, right net.
-# Track 0 of a channel lies next to its upper row. The tables below are generated
-# by layout/plan_handshake.py, so regenerate them after any change of rows or tracks.
+# Track 0 of a channel lies next to its upper row. The positions are kept by hand,
+# and LVS checks the drawing against the schematic.
 set handshake_devices {
     {XMS1 nfet_01v8 0.42 0.15 A_N 1.510 rstb clr vss}
     {XMR2 nfet_01v8 0.42 1 A_N 2.975 rdyb rstb vss}

@@ -145,7 +145,7 @@ everything that failed is on the pending list.
 | `model/` | the real-number pixel model, its parameters at typical, the threshold testbench and the fan over an 8 x 8 array |
 | `flow/` | the OpenROAD configuration, constraints and script for the sequencer |
 | `measure/`, `tests/` | event measurements and their tests; `tests/logic/` holds the sequencer's bench and `tests/faults/` the planted faults |
-| `layout/` | the pixel's Magic scripts, one a block, and the planners that wrote two of their tables |
+| `layout/` | the pixel's Magic scripts, one a block, with device positions and tracks placed by hand |
 | `crossings/` | the configuration for `make crossings`, outside CI |
 | `signoff/` | the configurations of the tile and of the drawn pixel, and the pending list |
 | `doc/` | datasheet and its plots with their script, long records, design review, design notes, crossing runs and the layout picture with its script |
