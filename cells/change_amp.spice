@@ -41,19 +41,20 @@ XMC out vpr ncas vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 
 * reset switch
 * Its p+ drain is the only diffusion on the floating node. At the minimum width the
-* cancelling nfet below outweighed it by about 0.008 in ln I at every corner.
+* cancelling nfet below outweighed it by about 0.008 in ln I at every corner. A
+* wider switch moves the injection at ff_hot about five times faster than at ss_cold.
 XMR fg gate out vdda sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.21 as=0.21 pd=2.06 ps=2.06
 * Cancel the switch's injection with an nfet gate on the floating node over a channel
 * driven from the opposite phase. Its channel charge follows the floating node's level
-* as the switch's does, which a pfet gate there did not (-0.023 in ln I at ff_hot). A dummy switch with both ends on the floating node
-* would do the same, but Magic extracts such a device with the node's whole diffusion
-* again.
+* as the switch's does, which a pfet gate there did not (-0.023 in ln I at ff_hot).
+* A dummy switch with both ends on the floating node would do the same, but Magic
+* extracts such a device with the node's whole diffusion again.
 XMQ rstbb fg rstbb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * leakage diode
-* The switch's p+ drain leaks about 80 fA from the well into the floating node at
-* ff_hot. This n+ diffusion draws about the same to the substrate there, and a
-* femtoamp or two at 27 C.
+* The switch's p+ drain leaks about 87 fA from the well into the floating node at
+* ff_hot. This smallest contacted n+ diffusion draws about 108 fA to the substrate
+* there, so the node drifts slowly toward OFF, and a femtoamp or two at 27 C.
 XDC vss fg sky130_fd_pr__diode_pw2nd_05v5 area=0.0841 perim=1.16
 
 * switch drive
@@ -64,12 +65,13 @@ XDC vss fg sky130_fd_pr__diode_pw2nd_05v5 area=0.0841 perim=1.16
 * long channel: little crossover current while rstb ramps
 XMD1 rstbb rstb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD2 rstbb rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* hvt: off in power-down with gate held low
+* hvt: off in power-down with gate held low; twice the width to lift the inverter's
+* trip point, which moved the injection by less than 0.001
 XMD3 gate rstbb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMD4 gate rstbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * power-down level
-* hvt: a 0.15 um pfet leaks about 24 nA here at ff_hot
+* hvt: the 0.84/0.15 pfet leaked 2.9 nA here in power-down at ff_hot
 XMCA samp sleep vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * Pull the output and, through the closed reset, the floating node to vss while asleep.
 * On waking, the input pfet then charges them up to the reset level within microseconds.

@@ -23,7 +23,7 @@ XML2 feedback vpr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 
 * loop compensation
 * A current-source load cannot give a loop gain as low as 4, so the loop is damped instead.
-* The feedback transistor's own gate overlap (about 10 fF) is the Miller capacitor, which
+* The feedback transistor's own gate overlap (about 8 fF) is the Miller capacitor, which
 * acts like a loop gain near 4 where the photodiode pole is slow. The output capacitor
 * (about 170 fF) makes the amplifier pole dominant where it is fast. More Miller
 * capacitance slows the photoreceptor at 20 pA.
