@@ -661,6 +661,22 @@ Supply cuts in the comparators and the change amplifier
    at ff_hot (0.028 nA the bias generator, 0.163 nA each pixel), under the 5 nA
    stretch row.
 
+Longer switch-driver nfet not drawn
+   To open the reset switch earlier in the fall of rstbb, the driver nfet XMD4 was
+   drawn at 0.42/0.5. Its wider tap ring came 0.25 um from the pull-down's ring
+   (difftap.3), its gate contact landed on the vss rail and LVS found rstbb shorted to
+   vss. It was not pursued, because the wider pfet of the same inverter (see
+   "Residual shift after a request") showed that the trip point hardly moves the
+   injection.
+
+Planted refractory fault after the branch was doubled
+   With the refractory mirror at twelve diodes, the planted fault that removes two of
+   them (as it did of the old six) left the period at 10.5 to 12.1 us, inside the row,
+   and the fault check failed. A slip that leaves the mirror at its old six diodes
+   halves the period (8.4 to 9.1 us) and is caught, so the fault is now that one. The
+   bias generator faults' context lines are written again after each change of that
+   file.
+
 Handshake layout
 ----------------
 
