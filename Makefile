@@ -19,11 +19,14 @@ build/wake_sequencer.vvp: rtl/wake_sequencer.sv | build
 build:
 	mkdir -p $@
 
-# Draw the pixel
-layout: build/layout/pixel.gds
+# Draw the pixel and the bias generator
+layout: build/layout/pixel.gds build/layout/biasgen.gds
 
-build/layout/pixel.gds: $(wildcard layout/*.tcl) | build
+build/layout/pixel.gds: $(filter-out layout/biasgen.tcl,$(wildcard layout/*.tcl)) | build
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pixel.tcl < /dev/null
+
+build/layout/biasgen.gds: layout/biasgen.tcl | build
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/biasgen.tcl < /dev/null
 
 # Run the whole tile at typical
 tile: all layout
@@ -40,6 +43,7 @@ logic:
 # Run the tests and the whole sign-off
 check: all layout test
 	$(SIGNOFF) run signoff/pixel.toml
+	$(SIGNOFF) run signoff/biasgen.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # Run each block's shortest bench at the crossings, outside CI
