@@ -113,14 +113,4 @@ XOSF vsf sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XODF vdiff sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XOON von sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XOOF voff sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire loads
-* each line runs across the tile
-CWVPR vpr vss 20f
-CWVSF vsf vss 20f
-CWVDIFF vdiff vss 20f
-CWVON von vss 20f
-CWVOFF voff vss 20f
-CWVREFR vrefr vss 20f
-CWSLEEP sleep vss 20f
 .ends biasgen
