@@ -1,29 +1,29 @@
 # Bias generator layout
 
-# Block outline
+# Set the block outline
 # The block stands at the left of the tile, and its right edge abuts the pixels.
 set bias_width 29.9
 set bias_height 80.0
 
-# Bus lines in metal3 near the right edge
+# Set the bus lines in metal3 near the right edge
 # The gap between 23.25 and 24.5 keeps the bus clear of the risers of the fifth slot.
 array set bias_bus {
     vdda 22.35  vss 23.05  sleep 24.5  vpr 25.2  vsf 25.9
     vdiff 26.6  von 27.3   voff 28.0   vrefr 28.7 bias_en 29.4
 }
 
-# Pixel line stubs on the right edge, lower and upper row
+# Set the pixel line stubs on the right edge, lower and upper row
 array set bias_edge {
     vdda {39.3 40.7}  vss {38.7 41.3}  sleep {38.1 41.9}  vpr {37.5 42.5}
     vsf {36.9 43.1}   vdiff {36.3 43.7} von {35.7 44.3}   voff {35.1 44.9}
     vrefr {34.5 45.5}
 }
 
-# Unit slots
+# Set the unit slots
 # Six slots of 4.85 um fill a row, with a dummy at each end.
 set bias_pitch 4.85
 
-# Mirror rows, bottom to top: face, model, then per slot name, left, gate, right
+# List the mirror rows, bottom to top, as face, model, then per slot name, left, gate, right
 # A left or right of rail goes to the row's supply rail, bar joins the next
 # slot's left strip, and D is a dummy.
 array set bias_rows {
@@ -43,7 +43,7 @@ array set bias_rows {
     r5 {down pfet D {XBOF3_1 rail vpr bar} {XBOF3_2 - vpr bar} {XBOF3_3 - vpr bar} {XBOF3_4 - vpr voff} D}
 }
 
-# Switch rows: face, then per device name, model, w, l, x, left, gate, right
+# List the switch rows as face, then per device name, model, w, l, x, left, gate, right
 array set bias_switches {
     ns {down {XMI2 nfet_01v8 0.84 0.5 1.6 sleep bias_en rail}
              {XMSW nfet_01v8 1 1 4.0 vpr bias_en iref}
@@ -56,7 +56,7 @@ array set bias_switches {
              {XORF pfet_01v8 0.42 0.15 6.5 vrefr bias_en rail}}
 }
 
-# Row pairs, bottom to top: lower row, upper row, supply
+# Pair the rows, bottom to top, as lower row, upper row and supply
 set bias_pairs {
     {n0 n1 vss} {n2 n3 vss} {n4 ns vss}
     {x0 x1 vdda} {trims - vdda} {x2 ps vdda}
@@ -93,12 +93,12 @@ proc bias_via3 {x y} {
     bias_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Vertical metal2 riser of 0.26 um, running past both ends for the vias
+# Draw a metal2 riser of 0.26 um, running past both ends for the vias
 proc bias_riser {x y1 y2} {
     bias_rect metal2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.16}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.16}]
 }
 
-# Supply rail: tap strip, contacts and metal1
+# Draw a supply rail with its tap strip, contacts and metal1
 proc bias_rail {supply y} {
     global bias_width
     set tap [expr {$supply eq "vdda" ? "nsubdiff" : "psubdiff"}]
@@ -114,7 +114,7 @@ proc bias_rail {supply y} {
     lappend ::bias_reach($supply) $y
 }
 
-# Device geometry: diff offset up, diff offset down, pad gap, strip offsets, gate offset, length
+# Give a device's diff offsets up and down, pad gap, strip and gate offsets and length
 proc bias_shape {model l} {
     if {[string match pfet* $model]} {
         return [list 0.31 0.50 0.205 0.325 [expr {$l + 0.615}] [expr {0.47 + $l / 2.0}] [expr {$l + 0.94}]]
@@ -141,7 +141,7 @@ proc bias_device {name model w l x diff face} {
     return [list [expr {$x + $left}] [expr {$x + $right}] [expr {$x + $gate}] $diff [expr {$diff + $w}] $pad $edge]
 }
 
-# Note a landing of a net on the channel
+# Note where a net lands on the channel
 proc bias_land {row net x y} {
     global bias_landings
     lappend bias_landings($row) [list $net $x $y]
@@ -202,7 +202,7 @@ proc bias_mirror_row {row diff rail} {
             continue
         }
         if {$previous ne ""} {
-            # Bar from the previous slot's right strip
+            # Join the previous slot's right strip with a bar
             bias_rect metal1 [expr {$previous - 0.115}] [expr {$low + 0.2}] [expr {$xl + 0.115}] [expr {$high - 0.2}]
         }
         bias_connect $row $terminals [lrange $entry 1 3] $rail 0
@@ -221,7 +221,7 @@ proc bias_switch_row {row diff rail} {
     }
 }
 
-# Nets of a row in the order they land
+# List the nets of a row in the order they land
 proc bias_row_nets {row} {
     global bias_landings
     set nets {}
@@ -262,7 +262,7 @@ proc bias_channel {lower upper first} {
         }
         if {$net in {iref bias_en} && $net ni $::bias_pinned} {
             lappend ::bias_pinned $net
-            # Left-edge pin on metal2
+            # Add the left-edge pin on metal2
             lappend xs 0.0
             bias_via1 0.45 $y
             bias_rect metal2 0.0 [expr {$y - 0.15}] 0.8 [expr {$y + 0.15}]
@@ -286,7 +286,7 @@ proc bias_channel {lower upper first} {
     return [llength $tracks]
 }
 
-# Trim stack between two rails
+# Draw the trim stack between two rails
 # Seven long pfets stand one above another with a dummy at each end. Each series
 # chain is joined by metal1 bars beside the strips, and the outputs and gates go
 # straight to the bus on metal4 straps, because the edge stubs leave no room for
@@ -341,7 +341,7 @@ proc bias_trims {low} {
         incr level
     }
 
-    # Series bars: bdt_1 and bont_1 on the right, bdt_2 on the left
+    # Join the series chains, bdt_1 and bont_1 on the right and bdt_2 on the left
     foreach {side first} {right 1 left 2 right 4} {
         lassign [lindex $tops $first] xl xr dlow dhigh
         set top [lindex $tops [expr {$first + 1}] 3]
@@ -352,7 +352,7 @@ proc bias_trims {low} {
         }
     }
 
-    # Gates on one metal2 line, taken to the bus at the middle level
+    # Join the gates on one metal2 line and take it to the bus at the second level
     set low_gate [tcl::mathfunc::min {*}$gate_y]
     set high_gate [tcl::mathfunc::max {*}$gate_y]
     bias_riser $gate_x $low_gate $high_gate
@@ -364,7 +364,7 @@ proc bias_trims {low} {
     bias_via3 $bias_bus(vpr) $strap
     lappend bias_reach(vpr) $strap
 
-    # Tap column in the well, on the rail below
+    # Draw the tap column in the well, on the rail below
     set top [expr {$low + 0.535 + 6 * $pitch + 1.0}]
     bias_rect nsubdiff [expr {$x0 - 0.65}] $low [expr {$x0 - 0.3}] $top
     bias_rect nsubdiffcont [expr {$x0 - 0.56}] [expr {$low + 0.35}] [expr {$x0 - 0.39}] [expr {$top - 0.15}]
@@ -374,7 +374,7 @@ proc bias_trims {low} {
     return [expr {$top + 0.6}]
 }
 
-# Start-up capacitors at the top left, top plates first
+# Place the start-up capacitors at the top left, top plates first
 # Each plate reaches the bus on a metal4 strap: the top plate over the top edge of
 # the capacitor, the bottom plate from the kit's contact strip at its right.
 proc bias_capacitors {} {
@@ -407,7 +407,7 @@ proc draw_biasgen {} {
     set bias_pins {}
     set ::bias_pinned {}
 
-    # Rows and channels, bottom to top
+    # Draw the rows and channels, bottom to top
     set rail 0.6
     set supply_below ""
     foreach pair $bias_pairs {
@@ -426,7 +426,7 @@ proc draw_biasgen {} {
             continue
         }
 
-        # lower row, facing up
+        # Place the lower row, facing up
         set diff [expr {$rail + 0.535}]
         if {[info exists bias_rows($lower)]} {
             bias_mirror_row $lower $diff $rail
@@ -434,7 +434,7 @@ proc draw_biasgen {} {
         }
         set first [expr {$top + 0.9}]
 
-        # upper row, facing down, placed once its tracks are known
+        # Place the upper row, facing down, once its tracks are known
         set count_low [llength [bias_row_nets $lower]]
         set width 1.0
         set upper_nets [bias_upper_nets $upper]
@@ -452,12 +452,12 @@ proc draw_biasgen {} {
         puts "biasgen: rows $lower and $upper from [format %.2f $bottom_rail] to [format %.2f $rail], $count tracks"
     }
 
-    # Wells over the pfet rows
+    # Cover the pfet rows with one well
     bias_rect nwell 0.0 $well_low [expr {$bias_width - 0.71}] [expr {$rail + 0.6}]
 
     bias_capacitors
 
-    # Edge stubs, joined through the bus
+    # Draw the edge stubs, joined through the bus
     foreach net [array names bias_edge] {
         foreach y $bias_edge($net) {
             bias_rect metal2 [expr {$bias_bus($net) - 0.2}] [expr {$y - 0.15}] $bias_width [expr {$y + 0.15}]
@@ -466,7 +466,7 @@ proc draw_biasgen {} {
         }
     }
 
-    # Bus lines
+    # Draw the bus lines
     foreach net [array names bias_bus] {
         set x $bias_bus($net)
         set low [tcl::mathfunc::min {*}$bias_reach($net)]
@@ -474,7 +474,7 @@ proc draw_biasgen {} {
         bias_rect metal3 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
     }
 
-    # Supply pins on the lowest rails
+    # Put the supply pins on the lowest rails
     foreach {net y} [list vss 0.6 vdda $well_low] {
         if {$net eq "vdda"} {set y [expr {$y + 0.6}]}
         bias_rect metal2 0.0 [expr {$y - 0.15}] 0.8 [expr {$y + 0.15}]
@@ -482,7 +482,7 @@ proc draw_biasgen {} {
         lappend bias_pins [list $net $y]
     }
 
-    # Labels and ports
+    # Label the ports
     set index 1
     foreach pin $bias_pins {
         lassign $pin net y
@@ -505,12 +505,12 @@ proc draw_biasgen {} {
         }
     }
 
-    # Outline of the block as its abutment box, in lambda of 0.01 um
+    # Set the outline as the abutment box, in lambda of 0.01 um
     property FIXED_BBOX "0 0 [expr {round($bias_width * 100)}] [expr {round($bias_height * 100)}]"
     select clear
 }
 
-# Nets of an upper row, before it is drawn
+# List the nets of an upper row before it is drawn
 proc bias_upper_nets {row} {
     global bias_rows bias_switches
     set nets {}
