@@ -108,8 +108,11 @@ clone (``signoff run signoff/lervia.toml``, verdict SIGNOFF OPEN with the reset-
 row at ss_cold pending), unless a table says otherwise. In that run the pixel is drawn
 and extracted by Magic (capacitance only), while the bias generator, the request
 clamps and buffers (kit cells) and the photodiode are schematic and the sequencer runs
-as RTL in Icarus. Because the bias generator is not drawn, ``signoff`` labels these
-figures "schematic". The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
+as RTL in Icarus. Because the bias generator was not drawn then, ``signoff`` labels
+these figures "schematic". The bias generator has since been drawn, and its extraction
+replaces its schematic in every bench. With it the threshold bench at tt moved each
+threshold by 0.0002 or less and the supply bench at tt moved no figure by more than
+0.1 % (``signoff sim signoff/lervia.toml threshold supply --corner tt --samples 0``). The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
 resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and
 capacitance). Where a bench gives several values at a corner (several pixels or
 cases), the table gives their range. Rows marked own are the project's own, beyond the
@@ -486,6 +489,19 @@ mismatch samples). The layout picture is made by ``doc/plot_layout.py`` from
    The drawn pixel, without its photodiode (``doc/plot_layout.py`` on
    ``build/layout/pixel.gds``).
 
+Bias generator layout
+---------------------
+
+The bias generator is drawn by ``layout/biasgen.tcl`` as a block 29.9 um wide and
+80.0 um tall (2392 um2), the height of the tile, to stand at the pixels' left. Its
+mirror units lie in common-centroid rows of six slots with a dummy at each end, the
+long trims in one column between dummies, and the start-up capacitors above the vpr
+rows. Each bias and supply line leaves its right edge twice, at the heights of the
+lower and the mirrored upper row of pixels. ``signoff/biasgen.toml`` holds the block
+alone to DRC, LVS and the change amplifier sink current that one pixel draws from
+``vdiff`` (bench ``bias_lines``, limits 20 to 45 nA): 34.5 nA at tt, 34.1 nA at
+ss_cold and 33.5 nA at ff_hot on the extracted block.
+
 Schematic and extracted
 -----------------------
 
@@ -576,4 +592,4 @@ reset-settling row. Nearly all of it is the switch injection that the cancelling
 leaves at ss_cold, which the output also shows after a long acknowledge (0.00997).
 Background activity is 6.1 Hz at ff_hot against the 1 Hz stretch row. Each of these has
 its attempts recorded in ``doc/design_notes.rst``. The pixel is not yet drawn to tile,
-with its photodiode, and the bias generator and the tile are not drawn.
+with its photodiode, and the tile is not drawn.

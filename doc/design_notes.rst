@@ -53,6 +53,16 @@ Power-down leakage of the logic
    is drawn: the drawn pixel keeps its minimum-length logic, so the row stays at
    549 nA.
 
+Planted faults on the drawn bias generator
+   Once the bias generator was drawn, its extraction replaced its schematic in every
+   bench, so the three planted faults that patched ``cells/biasgen.spice`` (one
+   amplifier diode, an extra ON diode, six refractory diodes) no longer changed what
+   was simulated: the threshold bench at tt gave the same figures with
+   ``one_amplifier_diode`` applied as without it. The three faults now patch the
+   unit table of ``layout/biasgen.tcl`` (a diode slot drawn as a dummy, a dummy slot
+   drawn as a third ON diode, six refractory diodes drawn as dummies) and rebuild the
+   layout, which is the slip a layout designer could make in that table.
+
 Change amplifier
 ----------------
 

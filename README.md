@@ -27,10 +27,12 @@ photoreceptors settle, arms the pixels and clamps the requests in power-down.
 Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone,
 which ends in SIGNOFF PASS for the drawn pixel (`signoff/pixel.toml`) and SIGNOFF OPEN
 for the tile (`signoff/lervia.toml`), with only the reset-settling row at ss_cold on
-the pending list. Only the pixel is drawn: the tile's figures come from the extracted
-pixel (capacitance only) with the schematic bias generator, the sequencer in RTL and
-its request clamps and buffers as kit cells at transistor level, so `signoff` labels
-them "schematic". The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and
+the pending list. In that run only the pixel was drawn: the tile's figures come from the
+extracted pixel (capacitance only) with the schematic bias generator, the sequencer in
+RTL and its request clamps and buffers as kit cells at transistor level, so `signoff`
+labels them "schematic". The bias generator has since been drawn (`layout/biasgen.tcl`,
+29.9 x 80 um) and signs off alone (`signoff/biasgen.toml`, SIGNOFF PASS); its extraction
+moved the thresholds at tt by 0.0002 or less. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and
 ff_hot (ff, 1.98 V, 70 C). The worst value is given with the corner where it occurs,
 and `doc/datasheet.rst` gives every row at every corner, the model's parameters and
 the plots.
