@@ -66,6 +66,26 @@ Planted faults on the drawn bias generator
 Change amplifier
 ----------------
 
+Capacitor array of the 40 um pixel
+   The redrawn pixel (branch ``redraw``, not yet part of the build) puts the 20 x 20 um
+   photodiode at the lower left, the logic zone beside it and the analog band with the
+   capacitor array above both. The kit's rules set the array's pitch. Magic asks for
+   1.34 um between a capm and any metal3 not under it (capm.11), and KLayout for 1.2 um
+   between separate bottom plates (capm.2b), so only the 20 C1 units can sit at the
+   0.84 um capm spacing. C2 on its own plate needs 1.34 um gaps to its neighbours, the
+   fg riser needs a corner clear of every capm by 1.34 um, and the dummy ring shares the
+   C1 plate, with both its plates on that net, so that it needs no wider gap. Seven
+   columns and three rows with 1 um dummy strips then just fit in 40 um, and the
+   compensation capacitor of the photoreceptor sits over the logic zone on a vss bottom
+   plate. Both DRC decks pass on the array, the photodiode and the logic zone (LVS clean
+   alone). The band below the array holds the photoreceptor, the input row, the quiet
+   bias devices and the switch group, but the eight 1/4 devices of the comparator sinks
+   and the handshake current sources do not fit in the 19 x 5 um left at its bottom,
+   and their switching drains cannot cross the input row near fg. The band needs a new
+   plan before the pixel can be checked by LVS and simulated. Magic extracts the drawn
+   n-well as 48 fF linear (120 aF/um2, no sidewall), against about 70 fF from the kit's
+   junction model at 0.5 V.
+
 Slow recharge of C1 on waking
    With the amplifier output held at vdda in power-down, the whole tile at ss_cold sent
    an OFF request from every pixel 11 us after the reset was released, and then an ON

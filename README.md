@@ -78,7 +78,7 @@ ON mirror diode and a sequencer counter) are caught. The reset-settling row at s
 and the background-activity stretch row stay open, with their attempts in
 `doc/design_notes.rst`, and are listed in `signoff/pending`, which `.ci/run` prints,
 together with the parts that are not built yet. In power-down at ff_hot the bias
-generator draws 0.028 nA and each pixel 0.163 nA. CI took 782 s on 8 cores.
+generator draws 0.028 nA and each pixel 0.163 nA. CI took 786 s on 8 cores.
 
 ## Use
 
