@@ -105,14 +105,10 @@ Results
 
 Every figure in this section comes from one whole sign-off run, ``.ci/run`` on a clean
 clone (``signoff run signoff/lervia.toml``, verdict SIGNOFF OPEN with the reset-settling
-row at ss_cold pending), unless a table says otherwise. In that run the pixel is drawn
-and extracted by Magic (capacitance only), while the bias generator, the request
+row at ss_cold pending), unless a table says otherwise. In that run the pixel and the
+bias generator are drawn and extracted by Magic (capacitance only), while the request
 clamps and buffers (kit cells) and the photodiode are schematic and the sequencer runs
-as RTL in Icarus. Because the bias generator was not drawn then, ``signoff`` labels
-these figures "schematic". The bias generator has since been drawn, and its extraction
-replaces its schematic in every bench. With it the threshold bench at tt moved each
-threshold by 0.0002 or less and the supply bench at tt moved no figure by more than
-0.1 % (``signoff sim signoff/lervia.toml threshold supply --corner tt --samples 0``). The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
+as RTL in Icarus. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
 resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and
 capacitance). Where a bench gives several values at a corner (several pixels or
 cases), the table gives their range. Rows marked own are the project's own, beyond the
@@ -159,19 +155,19 @@ specification's.
      - 0.165
    * - ON threshold sigma, 30 samples
      - at most 0.035 ln
-     - 0.0097
+     - 0.0101
      - 
      - 
    * - OFF threshold sigma, 30 samples
      - at most 0.035 ln
-     - 0.0117
+     - 0.0088
      - 
      - 
    * - Step of 1.32, latency (20 pA, 2 nA, 200 nA)
      - at most 3 ms
-     - 0.0073 to 0.0576
-     - 0.0082 to 0.0494
-     - 0.0066 to 0.0745
+     - 0.0073 to 0.0567
+     - 0.0082 to 0.0489
+     - 0.0066 to 0.0729
    * - Step of 1.32, requests in 5 ms
      - exactly 1
      - 1
@@ -189,14 +185,14 @@ specification's.
      - 51.7 to 117
    * - Photoreceptor start-up at 200 pA
      - at most 300 us
-     - 60.7
-     - 70.6
-     - 58.9
+     - 66.1
+     - 77.1
+     - 63.7
    * - Change amplifier phase margin
      - at least 45 deg
-     - 92.8
+     - 92.9
      - 92.4
-     - 93.6
+     - 93.7
    * - Enable to armed at 200 pA
      - at most 300 us
      - 214
@@ -239,19 +235,19 @@ specification's.
      - 4 to 6
    * - Model thresholds against the transistors
      - at most 10 %
-     - 2.55
-     - 2.25
-     - 2.19
+     - 2.57
+     - 2.26
+     - 2.51
    * - Background activity, model (stretch, missed)
      - at most 1 Hz
      - 
      - 
-     - 6.08
+     - 6.11
    * - Photoreceptor start-up at 20 pA (own)
      - at most 180 us
-     - 136
-     - 80.6
-     - 156
+     - 149
+     - 126
+     - 163
    * - Requests before the wake-up step, 20 pA (own)
      - at most 0
      - 0
@@ -280,18 +276,18 @@ specification's.
    * - Refractory period (own)
      - 10 to 20 us
      - 18.0 to 18.1
-     - 16.9 to 17.0
+     - 16.9
      - 14.0
    * - Reset charge injection (own)
      - -0.01 to 0.01 ln
-     - 0.0062
-     - 0.0097 to 0.0100
-     - -0.0029 to -0.0025
+     - 0.0062 to 0.0065
+     - 0.0098 to 0.0100
+     - -0.0028 to -0.0017
    * - Reset settling after a 1 us acknowledge (own, missed at ss_cold)
      - -0.01 to 0.01 ln
-     - 0.0067 to 0.0068
-     - 0.0103 to 0.0121
-     - -0.0024 to -0.0006
+     - 0.0069
+     - 0.0105 to 0.0122
+     - -0.0016 to 0.0008
    * - Request count change with a 10 ns step cap (own)
      - at most 0
      - 0
@@ -500,7 +496,8 @@ rows. Each bias and supply line leaves its right edge twice, at the heights of t
 lower and the mirrored upper row of pixels. ``signoff/biasgen.toml`` holds the block
 alone to DRC, LVS and the change amplifier sink current that one pixel draws from
 ``vdiff`` (bench ``bias_lines``, limits 20 to 45 nA): 34.5 nA at tt, 34.1 nA at
-ss_cold and 33.5 nA at ff_hot on the extracted block.
+ss_cold and 33.5 nA at ff_hot on the extracted block, in the ``signoff run
+signoff/biasgen.toml`` of the same ``.ci/run``.
 
 Schematic and extracted
 -----------------------
@@ -536,37 +533,37 @@ run" marks a corner at which that bench does not run.
      - 46.8 / 46.3
      - 51.7 / 51.7
    * - Start-up at 200 pA (us)
-     - 50.8 / 60.7
-     - 58.0 / 70.6
-     - 49.4 / 58.9
+     - 50.8 / 66.1
+     - 58.0 / 77.1
+     - 49.4 / 63.7
    * - Start-up at 20 pA (us)
-     - 77 / 136
-     - 92 / 81
-     - 120 / 156
+     - 77 / 149
+     - 92 / 126
+     - 120 / 163
    * - Change amplifier phase margin (deg)
-     - 90.1 / 92.8
+     - 90.1 / 92.9
      - 89.9 / 92.4
-     - 90.4 / 93.6
+     - 90.4 / 93.7
    * - Refractory period (us)
      - 7.9 to 8.0 / 18.0 to 18.1
      - 7.1 / 16.9 to 17.0
      - 6.3 / 14.0
    * - Reset charge injection (ln)
-     - 0.0122 to 0.0125 / 0.0062
-     - 0.0134 to 0.0139 / 0.0097 to 0.0100
-     - 0.0068 to 0.0104 / -0.0029 to -0.0025
+     - 0.0122 to 0.0125 / 0.0062 to 0.0065
+     - 0.0134 to 0.0139 / 0.0098 to 0.0100
+     - 0.0068 to 0.0104 / -0.0028 to -0.0017
    * - Reset settling after a 1 us acknowledge (ln)
-     - 0.0109 to 0.0176 / 0.0067 to 0.0068
-     - 0.0066 to 0.0314 / 0.0103 to 0.0121
-     - 0.0071 to 0.0101 / -0.0024 to -0.0006
+     - 0.0109 to 0.0176 / 0.0069
+     - 0.0066 to 0.0314 / 0.0105 to 0.0122
+     - 0.0071 to 0.0101 / -0.0016 to 0.0008
    * - Model thresholds against the transistors (%)
-     - 0.20 / 2.55
-     - 0.28 / 2.25
-     - 2.66 / 2.19
+     - 0.20 / 2.57
+     - 0.28 / 2.26
+     - 2.66 / 2.51
    * - Background activity, model (Hz)
-     - 0.0100 / 0.0094
+     - 0.0100 / 0.0095
      - 0.066 / 0.062
-     - 7.56 / 6.08
+     - 7.56 / 6.11
    * - Active power at 200 pA (uW)
      - 0.930 / 0.936
      - not run / not run
@@ -589,7 +586,7 @@ The pending list (``signoff/pending``) holds what is not met. After an ON or OFF
 request acknowledged in 1 us, the change amplifier output at ss_cold lands 0.010 to
 0.012 in ln I above its settled reset level, against the 0.01 of the project's own
 reset-settling row. Nearly all of it is the switch injection that the cancelling nfet
-leaves at ss_cold, which the output also shows after a long acknowledge (0.00997).
+leaves at ss_cold, which the output also shows after a long acknowledge (0.00999).
 Background activity is 6.1 Hz at ff_hot against the 1 Hz stretch row. Each of these has
 its attempts recorded in ``doc/design_notes.rst``. The pixel is not yet drawn to tile,
 with its photodiode, and the tile is not drawn.
