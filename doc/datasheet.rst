@@ -82,7 +82,8 @@ background, so at 70 C a step of 1.32 at 20 pA moves ln I by 0.24 rather than 0.
 the thresholds at 20 pA, counted in ln of the photocurrent alone, lie above those at
 2 nA. At 200 nA the feedback transistor nears moderate inversion, the slope S rises
 by about 7 %, and the thresholds are a little lower. Both thresholds stay inside
-0.16 to 0.24 from 20 pA to 200 nA at every corner.
+0.16 to 0.24 from 20 pA to 200 nA at tt and ss_cold. At ff_hot and 200 nA both fail:
+the static ON threshold is 0.153 and the OFF threshold 0.152, below 0.16.
 
 Power-down and wake-up
 ----------------------

@@ -37,8 +37,8 @@ the plots.
 
 | Row | Limit | Worst | Corner |
 | --- | --- | --- | --- |
-| ON threshold, 20 pA, 2 nA and 200 nA | 0.16 to 0.24 | 0.163 (range 0.163 to 0.231) | ff_hot, 200 nA |
-| OFF threshold, 20 pA, 2 nA and 200 nA | 0.16 to 0.24 | 0.235 (range 0.165 to 0.235) | ff_hot, 20 pA |
+| ON threshold, 20 pA, 2 nA and 200 nA | 0.16 to 0.24 | 0.153, missed (range 0.153 to 0.208) | ff_hot, 200 nA |
+| OFF threshold, 20 pA, 2 nA and 200 nA | 0.16 to 0.24 | 0.152, missed (range 0.152 to 0.223) | ff_hot, 200 nA |
 | ON threshold sigma, 30 samples | at most 0.035 | 0.0101 | tt |
 | OFF threshold sigma, 30 samples | at most 0.035 | 0.0088 | tt |
 | Step of 1.32, latency at 20 pA, 2 nA, 200 nA | at most 3 ms | 0.0729 ms | ff_hot |
