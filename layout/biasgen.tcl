@@ -31,14 +31,14 @@ array set bias_rows {
     n1 {down nfet D {XBRF3 rail voff vrefr} {XDDF1 rail vdiff vdiff} {XBRF4 rail voff vrefr} {XDOF2 rail voff voff} D}
     n2 {up nfet D {XBRF5 rail voff vrefr} {XDOF3 rail voff voff} {XDSF rail vsf vsf} {XBRF6 rail voff vrefr} D}
     n3 {down nfet D {XDOF4 rail voff voff} {XBRF7 rail voff vrefr} {XDDF2 rail vdiff vdiff} {XBRF8 rail voff vrefr} D}
-    n4 {up nfet D {XDON2 rail von von} {XBRF9 rail voff vrefr} {XDOF5 rail voff voff} {XBRF10 rail voff vrefr} D}
+    n4 {up nfet D {XDON2 rail von von} {XBRF9 rail voff vrefr} {XDOF5 rail voff voff} {XDOF6 rail voff voff} D}
     x0 {up pfet D {XDRF1 rail vrefr vrefr} {XDRF2 rail vrefr vrefr} {XDRF3 rail vrefr vrefr} {XDRF4 rail vrefr vrefr} D}
     x1 {down pfet D {XDRF5 rail vrefr vrefr} {XDRF6 rail vrefr vrefr} {XDRF7 rail vrefr vrefr} {XDRF8 rail vrefr vrefr} D}
-    x2 {up pfet D {XDRF9 rail vrefr vrefr} {XDRF10 rail vrefr vrefr} {XDRF11 rail vrefr vrefr} {XDRF12 rail vrefr vrefr} D}
+    x2 {up pfet D {XDRF9 rail vrefr vrefr} D D D D}
     r0 {up pfet D {XBOF1_1 rail vpr bar} {XBOF1_2 - vpr bar} {XBOF1_3 - vpr bar} {XBOF1_4 - vpr voff} D}
     r1 {down pfet D {XBON1 rail vpr von} {XBDF rail vpr vdiff} {XBSF rail vpr vsf} {XBON2 rail vpr von} D}
     r2 {up pfet D {XMM rail vpr vpr} {XBOF2_1 rail vpr bar} {XBOF2_2 - vpr bof2_2} {XBDF2 rail vpr vdiff} D}
-    r3 {down pfet D {XBDF3 rail vpr vdiff} {XBOF2_4 voff vpr bar} {XBOF2_3 - vpr bof2_2} D D}
+    r3 {down pfet D {XBDF3 rail vpr vdiff} {XBOF2_4 voff vpr bar} {XBOF2_3 - vpr bof2_2} {XBON6 rail vpr von} D}
     r4 {up pfet D {XBON3 rail vpr von} {XBSF2 rail vpr vsf} {XBON4 rail vpr von} {XBON5 rail vpr von} D}
     r5 {down pfet D {XBOF3_1 rail vpr bar} {XBOF3_2 - vpr bar} {XBOF3_3 - vpr bar} {XBOF3_4 - vpr voff} D}
 }

@@ -265,7 +265,7 @@ def trips(run, fields, vdd):
     }
 
 
-# Thresholds of the transistors, as the threshold bench measures them
+# Thresholds of the transistors on the same ramps as the model, decision delay included
 def transistor_thresholds(run, fields, vdd):
     simulate("threshold", run, fields, ["threshold.txt"])
     (request_on, request_off), time = load(run / "threshold.txt", 2)
