@@ -1,14 +1,14 @@
 * ON and OFF comparators
 .subckt comparators vdda vss in on off von voff sleep
 * ON stage
-* one amplifier unit at about 51 nA: five times the amplifier's current density
+* one amplifier unit at about 61 nA: six times the amplifier's current density
 XMPON don in son vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sink: two bias units, about 51 nA
+* sink: two bias units, about 61 nA
 XMNON1 don von vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNON2 don von vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OFF stage
-* 3/2 at 2 nA, about a seventh of the amplifier's density. It keeps the amplifier's
+* 3/2 at 1.8 nA, about an eighth of the amplifier's density. It keeps the amplifier's
 * 2 um length: a 2/0.75 pfet on three sinks cut the delay to 20 us at tt but moved the
 * OFF threshold up to 0.21 at ff_hot, where the 20 pA pixel then missed its down step.
 XMPOFF coff in soff vdda sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -16,7 +16,7 @@ XMPOFF coff in soff vdda sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58
 * 0.42/0.5 is about three times the diode's W/L, which keeps coff within tens of mV
 * of vdda at the trip and the input pfet saturated.
 XMKOFF doff vpb coff vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* sink: one bias unit, 2 nA
+* sink: one bias unit, 1.8 nA
 XMNOFF doff voff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * supply cut in power-down
@@ -34,7 +34,7 @@ XMSOFF doff sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * A small nfet against a few-nA load trips a few hundred millivolts above the drain's
 * rest level, so don carries one small gate and swings little before a decision.
 XNON2 xon don vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Load of about 14 nA, a short copy of the diode below. With a 0.65 nA load xon took
+* Load of about 12 nA, a short copy of the diode below. With a 0.65 nA load xon took
 * about 45 us to recover after the reset, longer than the refractory period, so the
 * handshake saw on still high and sent a second request.
 XPON2 xon vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,7 +47,7 @@ XPB vpb vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 * pfet against one ON unit, tripping a few hundred millivolts below vdda
 * half-micron pfet: a minimum-length one leaks several nA at ff_hot with doff at vdda
 XPOFF2 xoff doff vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 25 nA so that xoff recovers within the refractory period, as on the ON side
+* about 30 nA so that xoff recovers within the refractory period, as on the ON side
 XNOFF2 xoff von vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ON trigger

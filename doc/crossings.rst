@@ -303,3 +303,37 @@ injection is +0.0128, because the switch's channel charge nearly vanishes at the
 supply and the cancelling nfet's does not. The refractory period at ss_cold_high,
 19.9 us, is 0.5 % inside the project's own row. The power-down stretch row now holds
 at every crossing.
+
+Run 4: static thresholds
+------------------------
+
+The threshold bench alone, after it was changed to bisect the smallest step that gives
+each request from a settled reset, on the commit with the sixth ON branch and the sixth
+OFF diode (four extracted pixels on the extracted bias generator). Command:
+``signoff sim crossings/crossings.toml threshold --corner
+ff_hot_low,ss_cold_high,ff_rc_high,ss_rc_low --samples 0``. The other benches were not
+run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_cold_high
+     - ff_rc_high
+     - ss_rc_low
+   * - ON threshold, 20 pA, 2 nA, 200 nA (0.16 to 0.24)
+     - 0.244, 0.193, 0.180 (missed)
+     - 0.193, 0.201, 0.184
+     - 0.232, 0.182, 0.170
+     - 0.218, 0.218, 0.197
+   * - OFF threshold, 20 pA, 2 nA, 200 nA (0.16 to 0.24)
+     - 0.232, 0.173, 0.160 (missed)
+     - 0.214, 0.204, 0.189
+     - 0.238, 0.175, 0.163
+     - 0.210, 0.202, 0.185
+
+At ff_hot_low the ON threshold at 20 pA is 0.244 and the OFF threshold at 200 nA is
+0.1598, the second after an acknowledge (0.166 after the wake-up release). Both stay
+listed in ``signoff/pending``. At ff_rc_high the OFF threshold at 20 pA, 0.238, lies
+within 1 % of its limit.

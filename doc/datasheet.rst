@@ -73,17 +73,21 @@ other polarity. Because the request rises only once the amplifier has moved by t
 contrast threshold since its last reset, a step of 1.32 in light gives exactly one
 event, and a ramp of 1.0 in ln I gives four to six.
 
-The threshold follows from the block figures of the chain: the photoreceptor moves by
-its slope S per e-fold of photocurrent, the source follower passes a share a of that,
-and the change amplifier multiplies it by its gain G. A comparator trips at a distance
-V\ :sub:`trip` from the reset level, so the threshold is V\ :sub:`trip` / (G a S). The
-photodiode's dark current (40 fA at 27 C, doubling every 7 C) adds to every
-background, so at 70 C a step of 1.32 at 20 pA moves ln I by 0.24 rather than 0.28, and
-the thresholds at 20 pA, counted in ln of the photocurrent alone, lie above those at
-2 nA. At 200 nA the feedback transistor nears moderate inversion, the slope S rises
-by about 7 %, and the thresholds are a little lower. Both thresholds stay inside
-0.16 to 0.24 from 20 pA to 200 nA at tt and ss_cold. At ff_hot and 200 nA both fail:
-the static ON threshold is 0.153 and the OFF threshold 0.152, below 0.16.
+A threshold is the smallest step of light, in ln of the photocurrent alone, that
+gives its request within 500 us of a settled reset, whether that reset was the
+wake-up release or your own acknowledge of the pixel's previous event. It follows
+from the block figures of the chain: the photoreceptor moves by its slope S per
+e-fold of photocurrent, the source follower passes a share a of that, and the change
+amplifier multiplies it by its gain G. A comparator trips at a distance
+V\ :sub:`trip` from the reset level, so the threshold is V\ :sub:`trip` / (G a S).
+The photodiode's dark current (40 fA at 27 C, doubling every 7 C) and the pixel's own
+leakage on the photodiode node (about 2 pA at ff_hot) add to every background, so at
+70 C a step of 1.32 at 20 pA moves ln I by 0.22 to 0.23 rather than 0.28, and the
+thresholds at 20 pA lie above those at 2 nA, OFF more than ON. At 200 nA the feedback
+transistor nears moderate inversion, the slope S rises by about 7 %, and the
+thresholds are a little lower. The ON threshold stays inside 0.16 to 0.24 from 20 pA
+to 200 nA at every corner. The OFF threshold does too at tt and ss_cold, but it fails
+at ff_hot and 20 pA, where it is 0.244, above 0.24.
 
 Power-down and wake-up
 ----------------------
@@ -105,15 +109,20 @@ Results
 -------
 
 Every figure in this section comes from one whole sign-off run, ``.ci/run`` on a clean
-clone (``signoff run signoff/lervia.toml``, verdict SIGNOFF OPEN with the reset-settling
-row at ss_cold pending), unless a table says otherwise. In that run the pixel and the
-bias generator are drawn and extracted by Magic (capacitance only), while the request
+clone (``signoff run signoff/lervia.toml``, verdict SIGNOFF OPEN with the OFF threshold
+at ff_hot and 20 pA and the reset-settling row at ss_cold pending), unless a table says
+otherwise. In that run the pixel and the bias generator are drawn and extracted by Magic
+(capacitance only), while the request
 clamps and buffers (kit cells) and the photodiode are schematic and the sequencer runs
 as RTL in Icarus. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
 resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and
 capacitance). Where a bench gives several values at a corner (several pixels or
-cases), the table gives their range. Rows marked own are the project's own, beyond the
-specification's.
+cases), the table gives their range. Each threshold is the one of the two resets,
+wake-up release and acknowledge, that leaves less margin inside 0.16 to 0.24. The two
+differ by 0.006 at most, OFF after an acknowledge lying lower because the change
+amplifier has not quite settled after a 1 us acknowledge (OFF at ff_hot and 200 nA is
+0.172 after the release and 0.167 after an acknowledge). Rows marked own are the
+project's own, beyond the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -126,49 +135,49 @@ specification's.
      - ff_hot
    * - ON threshold at 20 pA
      - 0.16 to 0.24 ln
-     - 0.205
-     - 0.212
-     - 0.231
+     - 0.199
+     - 0.211
+     - 0.232
    * - ON threshold at 2 nA
      - 0.16 to 0.24 ln
-     - 0.190
-     - 0.200
-     - 0.175
+     - 0.202
+     - 0.211
+     - 0.185
    * - ON threshold at 200 nA
      - 0.16 to 0.24 ln
-     - 0.177
-     - 0.185
-     - 0.163
-   * - OFF threshold at 20 pA
+     - 0.186
+     - 0.194
+     - 0.172
+   * - OFF threshold at 20 pA (missed at ff_hot)
      - 0.16 to 0.24 ln
-     - 0.203
-     - 0.207
-     - 0.235
+     - 0.199
+     - 0.208
+     - 0.244
    * - OFF threshold at 2 nA
      - 0.16 to 0.24 ln
-     - 0.184
-     - 0.191
-     - 0.177
+     - 0.189
+     - 0.196
+     - 0.180
    * - OFF threshold at 200 nA
      - 0.16 to 0.24 ln
-     - 0.171
-     - 0.177
-     - 0.165
+     - 0.178
+     - 0.182
+     - 0.167
    * - ON threshold sigma, 30 samples
      - at most 0.035 ln
-     - 0.0101
+     - 0.0116
      - 
      - 
    * - OFF threshold sigma, 30 samples
      - at most 0.035 ln
-     - 0.0088
+     - 0.0110
      - 
      - 
    * - Step of 1.32, latency (20 pA, 2 nA, 200 nA)
      - at most 3 ms
-     - 0.0073 to 0.0567
-     - 0.0082 to 0.0489
-     - 0.0066 to 0.0729
+     - 0.0082 to 0.0638
+     - 0.0092 to 0.0564
+     - 0.0074 to 0.0824
    * - Step of 1.32, requests in 5 ms
      - exactly 1
      - 1
@@ -186,9 +195,9 @@ specification's.
      - 51.7 to 117
    * - Photoreceptor start-up at 200 pA
      - at most 300 us
-     - 66.1
-     - 77.1
-     - 63.7
+     - 67.2
+     - 78.3
+     - 64.7
    * - Change amplifier phase margin
      - at least 45 deg
      - 92.9
@@ -206,9 +215,9 @@ specification's.
      - 0
    * - Wake-up step latency, 200 pA
      - at most 1 ms
-     - 0.0108
-     - 0.0111
-     - 0.0111
+     - 0.0116
+     - 0.0119
+     - 0.0119
    * - Requests after the wake-up step, 200 pA
      - exactly 1
      - 1
@@ -216,7 +225,7 @@ specification's.
      - 1
    * - Active power at 200 pA
      - at most 1.7 uW
-     - 0.936
+     - 0.940
      - 
      - 
    * - Power-down current (stretch)
@@ -233,22 +242,22 @@ specification's.
      - 4 to 6
      - 4 to 5
      - 4 to 5
-     - 4 to 6
+     - 4 to 5
    * - Model thresholds against the transistors
      - at most 10 %
-     - 2.57
-     - 2.26
-     - 2.51
+     - 2.04
+     - 2.12
+     - 2.10
    * - Background activity, model (stretch, missed)
      - at most 1 Hz
      - 
      - 
-     - 6.11
+     - 5.58
    * - Photoreceptor start-up at 20 pA (own)
      - at most 180 us
-     - 149
-     - 126
-     - 163
+     - 151
+     - 125
+     - 164
    * - Requests before the wake-up step, 20 pA (own)
      - at most 0
      - 0
@@ -281,14 +290,14 @@ specification's.
      - 14.0
    * - Reset charge injection (own)
      - -0.01 to 0.01 ln
-     - 0.0062 to 0.0065
+     - 0.0060 to 0.0063
      - 0.0098 to 0.0100
-     - -0.0028 to -0.0017
+     - -0.0033 to -0.0021
    * - Reset settling after a 1 us acknowledge (own, missed at ss_cold)
      - -0.01 to 0.01 ln
-     - 0.0069
-     - 0.0105 to 0.0122
-     - -0.0016 to 0.0008
+     - 0.0070
+     - 0.0105 to 0.0124
+     - -0.0023 to -0.0001
    * - Request count change with a 10 ns step cap (own)
      - at most 0
      - 0
@@ -303,13 +312,19 @@ specification's.
      - 10 to 20 us
      - 18.1
      - 17.1
-     - 14.0
+     - 14.1
+   * - ON and OFF thresholds at 2 nA, typical (own)
+     - 0.16 to 0.24 ln
+     - 0.202, 0.189
+     - 
+     - 
 
 The active power and the typical tile row are specified at tt, the two stretch rows at
 ff_hot, and the mismatch rows over 30 fixed-seed samples at tt. The reset injection at
-ss_cold lies 0.00003 inside its limit. The drawn pixel alone
+ss_cold lies 0.00001 inside its limit. The drawn pixel alone
 (``signoff run signoff/pixel.toml``) passes DRC with no error, LVS, and its ON
-threshold row. The drawn pixel is 4921 um2 without its photodiode, over the budget.
+threshold row at 2 nA on the schematic bias generator (0.202, 0.211 and 0.186 at tt,
+ss_cold and ff_hot). The drawn pixel is 4921 um2 without its photodiode, over the budget.
 
 Power-down current
 ------------------
@@ -333,9 +348,9 @@ The supply bench feeds the bias generator and each pixel from its own vdda sourc
      - 0.090 nA
      - 0.681 nA
 
-Under static 200 pA light the bias generator draws 152 nA at tt, over the 70 nA
+Under static 200 pA light the bias generator draws 157 nA at tt, over the 70 nA
 planned for it, because the change amplifier, ON, follower and refractory branches now
-run two to three times their first currents. The whole tile stays at 0.936 uW.
+run two to three times their first currents. The whole tile stays at 0.940 uW.
 
 The sequencer's own checks come from the same run. They have no process corner.
 
@@ -366,9 +381,10 @@ Pixel model
 
 ``model/pixel_model.sv`` is a real-number model of one pixel. The model bench takes its
 parameters from block simulations of the extracted pixel at each corner, at 2 nA unless
-stated. It then runs the model and the transistors on the same threshold ramps
-(0.3 in ln I at 0.5 per ms each way). The table gives the parameters and figures of
-the same whole run.
+stated. It then runs the model and the transistors on the same ramps (0.3 in ln I at
+0.5 per ms each way), whose thresholds include each comparator's decision delay, unlike
+the static thresholds above. The table gives the parameters and figures of the same
+whole run.
 
 .. list-table::
    :header-rows: 1
@@ -388,51 +404,51 @@ the same whole run.
    * - Photoreceptor bandwidth at 20 pA, 2 nA and 200 nA
      - 6.0, 220, 336 kHz
      - 7.5, 234, 338 kHz
-     - 5.5, 190, 299 kHz
+     - 5.5, 190, 300 kHz
    * - Start-up at 20 pA from power-down, three pixels on the bias generator
-     - 129 us
-     - 99 us
-     - 140 us
+     - 142 us
+     - 122 us
+     - 148 us
    * - Change amplifier gain G
      - 18.5
      - 18.6
      - 18.2
    * - Change amplifier time constant
-     - 5.0 us
-     - 5.3 us
+     - 5.1 us
+     - 5.4 us
      - 5.1 us
    * - ON and OFF trip points about the reset level
-     - 95, 92 mV
-     - 93, 88 mV
-     - 96, 98 mV
+     - 106, 101 mV
+     - 103, 97 mV
+     - 108, 106 mV
    * - ON and OFF comparator delays
-     - 1.8, 13.2 us
-     - 1.8, 13.8 us
-     - 2.0, 11.7 us
+     - 1.1, 13.7 us
+     - 0.8, 15.3 us
+     - 1.1, 13.2 us
    * - Refractory period
      - 18.1 us
      - 17.1 us
-     - 14.0 us
+     - 14.1 us
    * - Floating-node drift at the amplifier output
      - -0.0009 V/s
      - -0.0058 V/s
      - +0.59 V/s
-   * - ON and OFF thresholds at 2 nA, transistors
-     - 0.190, 0.184
-     - 0.200, 0.191
-     - 0.175, 0.177
-   * - ON and OFF thresholds at 2 nA, model
-     - 0.185, 0.185
-     - 0.196, 0.191
-     - 0.172, 0.178
+   * - ON and OFF thresholds at 2 nA on the ramps, transistors
+     - 0.209, 0.202
+     - 0.219, 0.211
+     - 0.195, 0.194
+   * - ON and OFF thresholds at 2 nA on the ramps, model
+     - 0.205, 0.202
+     - 0.215, 0.211
+     - 0.191, 0.194
    * - Worse error of the two
-     - 2.6 %
-     - 2.2 %
-     - 2.2 %
+     - 2.0 %
+     - 2.1 %
+     - 2.1 %
    * - Background activity (drift over the distance to the trip point)
-     - 0.0094 Hz
-     - 0.062 Hz
-     - 6.1 Hz
+     - 0.0085 Hz
+     - 0.056 Hz
+     - 5.6 Hz
 
 The drift at ff_hot is toward the OFF trip point. The switch's p+ drain leaks about
 80 fA into the floating node there, and the smallest contacted n+ diode on the node
@@ -443,8 +459,8 @@ The model bench also turns a fan of six 60 degree wedges over an 8 x 8 array of 
 pixels at 2 nA and 10 revolutions per second, for one revolution at each corner. The
 wedges pass 1.0, 0.8, 0.6, 0.4, 0.2 and 0.1 of the light, so each pixel meets five
 darkening borders and one lightening border (ln I up by 2.30) each turn. The array
-gave 416 ON and 656 OFF requests a revolution at tt, 368 and 610 at ss_cold, and 416
-and 732 at ff_hot, and none before the fan started. Longer fan runs and a threshold
+gave 368 ON and 596 OFF requests a revolution at tt, 368 and 592 at ss_cold, and 368
+and 624 at ff_hot, and none before the fan started. Longer fan runs and a threshold
 sweep over the whole photocurrent range are recorded in ``doc/records.rst``.
 
 Plots
@@ -457,8 +473,8 @@ mismatch samples). The layout picture is made by ``doc/plot_layout.py`` from
 
 .. figure:: threshold_light.png
 
-   ON and OFF thresholds at 20 pA, 2 nA and 200 nA at each corner, extracted pixel
-   with the schematic bias generator (threshold bench). The shaded band is the
+   Static ON and OFF thresholds at 20 pA, 2 nA and 200 nA at each corner, extracted
+   pixels and bias generator (threshold bench). The shaded band is the
    specification's 0.16 to 0.24.
 
 .. figure:: photoreceptor_dc.png
@@ -473,8 +489,8 @@ mismatch samples). The layout picture is made by ``doc/plot_layout.py`` from
 
 .. figure:: threshold_histogram.png
 
-   ON and OFF thresholds of the 30 mismatch samples at tt, extracted pixel with the
-   schematic bias generator (threshold bench).
+   Static ON and OFF thresholds of the 30 mismatch samples at tt and 2 nA, extracted
+   pixels and bias generator (threshold bench).
 
 .. figure:: fan_events.png
 
@@ -518,13 +534,13 @@ run" marks a corner at which that bench does not run.
      - ss_cold
      - ff_hot
    * - ON threshold, 20 pA to 200 nA
-     - 0.170 to 0.197 / 0.177 to 0.205
-     - 0.177 to 0.204 / 0.185 to 0.212
-     - 0.158 to 0.226 / 0.163 to 0.231
+     - 0.180 to 0.202 / 0.186 to 0.202
+     - 0.181 to 0.211 / 0.194 to 0.211
+     - 0.168 to 0.236 / 0.172 to 0.232
    * - OFF threshold, 20 pA to 200 nA
-     - 0.156 to 0.182 / 0.171 to 0.203
-     - 0.163 to 0.189 / 0.177 to 0.207
-     - 0.146 to 0.206 / 0.165 to 0.235
+     - 0.161 to 0.182 / 0.178 to 0.199
+     - 0.156 to 0.192 / 0.182 to 0.208
+     - 0.143 to 0.219 / 0.167 to 0.244
    * - Photoreceptor linearity (%)
      - 0.84 / 0.84
      - 0.87 / 0.87
@@ -534,13 +550,13 @@ run" marks a corner at which that bench does not run.
      - 46.8 / 46.3
      - 51.7 / 51.7
    * - Start-up at 200 pA (us)
-     - 50.8 / 66.1
-     - 58.0 / 77.1
-     - 49.4 / 63.7
+     - 49.5 / 67.2
+     - 56.6 / 78.3
+     - 48.3 / 64.7
    * - Start-up at 20 pA (us)
-     - 77 / 149
-     - 92 / 126
-     - 120 / 163
+     - 94 / 151
+     - 83 / 125
+     - 119 / 164
    * - Change amplifier phase margin (deg)
      - 90.1 / 92.9
      - 89.9 / 92.4
@@ -550,28 +566,28 @@ run" marks a corner at which that bench does not run.
      - 7.1 / 16.9 to 17.0
      - 6.3 / 14.0
    * - Reset charge injection (ln)
-     - 0.0122 to 0.0125 / 0.0062 to 0.0065
-     - 0.0134 to 0.0139 / 0.0098 to 0.0100
-     - 0.0068 to 0.0104 / -0.0028 to -0.0017
+     - 0.0122 to 0.0128 / 0.0060 to 0.0063
+     - 0.0135 to 0.0142 / 0.0098 to 0.0100
+     - 0.0069 to 0.0116 / -0.0033 to -0.0021
    * - Reset settling after a 1 us acknowledge (ln)
-     - 0.0109 to 0.0176 / 0.0069
-     - 0.0066 to 0.0314 / 0.0105 to 0.0122
-     - 0.0071 to 0.0101 / -0.0016 to 0.0008
+     - 0.0115 to 0.0168 / 0.0070
+     - 0.0037 to 0.0371 / 0.0105 to 0.0124
+     - 0.0016 to 0.0136 / -0.0023 to -0.0001
    * - Model thresholds against the transistors (%)
-     - 0.20 / 2.57
-     - 0.28 / 2.26
-     - 2.66 / 2.51
+     - 0.31 / 2.04
+     - 0.21 / 2.12
+     - 1.19 / 2.10
    * - Background activity, model (Hz)
-     - 0.0100 / 0.0095
-     - 0.066 / 0.062
-     - 7.56 / 6.11
+     - 0.0090 / 0.0085
+     - 0.061 / 0.056
+     - 6.76 / 5.58
    * - Active power at 200 pA (uW)
-     - 0.930 / 0.936
-     - not run / not run
-     - 1.19 / not run
+     - 0.934 / 0.940
+     - 0.804 / not run
+     - 1.20 / 1.21
    * - Power-down current (nA)
-     - 0.077 / not run
-     - not run / not run
+     - 0.078 / 0.090
+     - 0.021 / not run
      - 0.670 / 0.681
 
 Since the pixel was drawn, its schematic carries no wire loads, and it misses rows that
@@ -583,11 +599,14 @@ reset injection and settling, which the drawn ramp sets, and the OFF threshold a
 Open items
 ----------
 
-The pending list (``signoff/pending``) holds what is not met. After an ON or OFF
-request acknowledged in 1 us, the change amplifier output at ss_cold lands 0.010 to
-0.012 in ln I above its settled reset level, against the 0.01 of the project's own
+The pending list (``signoff/pending``) holds what is not met. The OFF threshold at
+ff_hot and 20 pA is 0.244, above 0.24. At ff_hot the OFF threshold spans a ratio of
+1.46 from 200 nA to 20 pA, against the 1.5 of the window, because dark current and the
+pixel's own leakage on the photodiode node weigh on a dim step down. After an ON or
+OFF request acknowledged in 1 us, the change amplifier output at ss_cold lands 0.0105
+to 0.0124 in ln I above its settled reset level, against the 0.01 of the project's own
 reset-settling row. Nearly all of it is the switch injection that the cancelling nfet
 leaves at ss_cold, which the output also shows after a long acknowledge (0.00999).
-Background activity is 6.1 Hz at ff_hot against the 1 Hz stretch row. Each of these has
+Background activity is 5.6 Hz at ff_hot against the 1 Hz stretch row. Each of these has
 its attempts recorded in ``doc/design_notes.rst``. The pixel is not yet drawn to tile,
 with its photodiode, and the tile is not drawn.

@@ -4,9 +4,9 @@ Design notes
 Each note records a failure met while designing the tile, its cause and the fix.
 Figures come from schematic simulations with ``signoff sim`` at the corner named,
 except in the section on the drawn pixel in the tile, the layout sections and the
-sections on the light range, the comparator delay, the change amplifier reset and
-power-down leakage, where they come from the extracted pixel or the block's own
-extraction, as each note says. A note that names the whole run means the ``.ci/run``
+sections on the light range, the static thresholds, the comparator delay, the change
+amplifier reset and power-down leakage, where they come from the extracted pixel or
+the block's own extraction, as each note says. A note that names the whole run means the ``.ci/run``
 run that the datasheet gives.
 
 Bias generator and supply
@@ -60,8 +60,9 @@ Planted faults on the drawn bias generator
    was simulated: the threshold bench at tt gave the same figures with
    ``one_amplifier_diode`` applied as without it. The three faults now patch the
    unit table of ``layout/biasgen.tcl`` (a diode slot drawn as a dummy, a dummy slot
-   drawn as a third ON diode, six refractory diodes drawn as dummies) and rebuild the
-   layout, which is the slip a layout designer could make in that table.
+   drawn as a third ON diode, five of the nine refractory diodes drawn as dummies)
+   and rebuild the layout, which is the slip a layout designer could make in that
+   table.
 
 Change amplifier
 ----------------
@@ -483,7 +484,8 @@ Thresholds over the light range
 
 These notes come from the extracted pixel, with the threshold bench at 20 pA, 2 nA
 and 200 nA (``signoff sim signoff/lervia.toml threshold --samples 0``) unless they say
-otherwise.
+otherwise. The bench then ramped the light at 0.5 per ms, so these thresholds include
+the comparators' decision delay (see the static thresholds below).
 
 Thresholds falling toward 200 nA
    Before these changes the thresholds at 200 nA were 16 % below those at 2 nA at
@@ -558,6 +560,55 @@ Thresholds centred over the light range
    and OFF 0.163 to 0.237 over every corner and background. With the 8 x 4/0.5
    feedback fingers, the 0.42/8 pull-down and the 0.74 um reset switch, a stack of two
    0.42/16 pfets on the ON branch gives ON 0.163 to 0.231 and OFF 0.165 to 0.235.
+
+Static thresholds
+-----------------
+
+These notes come from the extracted pixels and bias generator, with the threshold
+bench at 20 pA, 2 nA and 200 nA and no mismatch (``signoff sim signoff/lervia.toml
+threshold --samples 0``) unless they say otherwise.
+
+Decision delay counted as threshold
+   The threshold bench ramped the light at 0.5 per ms from a 100 us hold, so the
+   comparator's decision delay (11.7 us for OFF at ff_hot, about 0.006 in ln I)
+   counted as threshold, and no pixel started from its own acknowledge. It now
+   bisects the smallest step that gives the request within 500 us, with four pixels
+   on the bias generator, two from the wake-up release and two after a request of the
+   other polarity. At ff_hot and 200 nA ON was then 0.153 and OFF 0.152, and every
+   threshold lay 5 to 10 % lower than on the ramp.
+
+Spread over the light range at ff_hot
+   The trip distance from the reset level is about 98 mV for OFF at ff_hot, and a
+   slow probe of the chain gives 582 mV per e-fold at the change amplifier output at
+   2 nA and 625 mV at 200 nA, so the threshold falls by 7 % toward 200 nA. At 20 pA
+   the feedback node moves only 0.81 times as far per e-fold as at 2 nA, because
+   2.8 pA of dark current and about 2 pA of the pixel's own leakage (1.0 pA from the
+   feedback transistor's junctions on the photodiode node and 0.37 pA from the
+   pull-down, by removing each in a schematic probe) add to the photocurrent. A step
+   down loses more to that offset than a step up, so OFF at 20 pA lies about 7 %
+   above ON there. OFF spans a ratio of 1.46 to 1.48 over the light range at ff_hot,
+   against 1.5 for the window, so a change of the trip point alone leaves about 1 %
+   of margin at each end. Three attempts were made:
+
+   1. ON input pfet 1.7/2 and OFF input pfet 3.45/2 in place of 2/2 and 3/2 raised
+      ON at ff_hot and 200 nA only to 0.160 and OFF to 0.154, a third of what the
+      current densities predict, because the kit's width bins change the current
+      per um. Not kept.
+   2. A sixth ON branch in the bias generator (ON sinks 20 % stronger) and a sixth
+      OFF diode (OFF sinks a sixth weaker, the refractory copy kept by nine OFF units
+      into nine pfet diodes) gave ON 0.172 to 0.232 and OFF 0.167 to 0.244 over every
+      corner and background. OFF at ff_hot and 20 pA misses by 0.004, against 0.008
+      before at 200 nA. Kept.
+   3. The second attempt without the amplifier trim gave ON 0.174 to 0.238 and OFF
+      0.163 to 0.242. Not kept.
+
+   The OFF row stays open. After an ON request acknowledged in 1 us the change
+   amplifier output resets 2.8 mV toward the OFF trip point from where the wake-up
+   release leaves it (ff_hot, 200 nA, a probe of the same tile; 2.2 mV at tt and
+   2 nA), so OFF after an acknowledge lies about 0.005 below OFF after the release.
+   A reset that settles within the refractory period would remove that, and a
+   smaller leakage on the photodiode node would lower the 20 pA end. Either would
+   give the OFF window its margin.
 
 Comparator OFF delay
 --------------------
@@ -652,9 +703,9 @@ Floating-node leakage
    The kit's n+ leakage at 70 C is mostly its perimeter, about 84 fA per um, so the
    smallest contacted diode (0.29 x 0.29 um) still draws about 108 fA against the
    80 fA of the switch, and leaves +0.78 V/s (7.9 Hz). It is kept. With the switch at
-   0.74 um (see the injection note) the drift is +0.59 V/s and the rate 6.1 Hz at
-   ff_hot, 0.0094 Hz at tt and 0.062 Hz at ss_cold (whole run), and the stretch row
-   stays open with those figures.
+   0.74 um (see the injection note) the drift is +0.59 V/s. With the trip points of
+   the static thresholds the rate is 5.6 Hz at ff_hot, 0.0085 Hz at tt and 0.056 Hz
+   at ss_cold (whole run), and the stretch row stays open with those figures.
 
 Power-down leakage
 ------------------

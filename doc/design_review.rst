@@ -14,8 +14,9 @@ the case. A row whose cover is not built yet says so, and the part is listed in
 
 The covering run is the ``make check`` run whose figures the README gives, with the
 pixel drawn and extracted (capacitance only) at tt, ss_cold and ff_hot. In that run
-every case held except the reset settling of R5 at ss_cold and the background
-activity of R8 (a stretch row), which ``signoff/pending`` lists with their figures.
+every case held except the reset settling of R5 at ss_cold, the background
+activity of R8 (a stretch row) and the OFF threshold of R15 at ff_hot and 20 pA,
+which ``signoff/pending`` lists with their figures.
 R9 to R12 and R14 are not covered yet.
 
 Review of the plan
@@ -167,7 +168,8 @@ and run again at other light levels, with a short acknowledge, with the supply s
 by block, and on the extraction with one corrected junction area. R4 to R8 and the
 comparator delay of R2 are fixed or measured by the rows named below, and R13 by the
 removal of the layout planners. R9 to R12 and R14 ask for the redrawn, tileable pixel,
-the drawn tile and the sequencer's power, and are not covered yet.
+the drawn tile and the sequencer's power, and are not covered yet. R15 came from a
+later reading of the threshold bench.
 
 .. list-table::
    :header-rows: 1
@@ -186,8 +188,7 @@ the drawn tile and the sequencer's power, and are not covered yet.
      - The feedback transistor is eight 4/0.5 fingers, near weak inversion at
        200 nA, the follower is an lvt device clear of its sink's limit, the
        photodiode pull-down is 8 um long, the change amplifier's rstb pin no longer
-       runs beside vpr, and both rows are centred by the mirror ratios: ON 0.163 to
-       0.231 and OFF 0.165 to 0.235 over every corner and background.
+       runs beside vpr, and both rows are centred by the mirror ratios (see R15).
      - ``threshold`` at 20 pA, 2 nA and 200 nA at every corner (rows
        ``threshold_on`` and ``threshold_off``), and the planted fault
        ``extra_on_diode``
@@ -225,7 +226,7 @@ the drawn tile and the sequencer's power, and are not covered yet.
      - background row (stretch)
      - The switch's drain is the only p+ diffusion on fg, and the smallest contacted
        n+ diode draws the leakage out again, slightly more than cancelling it at
-       ff_hot: 6.1 Hz there, 0.0094 Hz at tt (stretch row, listed).
+       ff_hot: 5.6 Hz there, 0.0085 Hz at tt (stretch row, listed).
      - ``model`` at every corner (``drift_v_per_s`` and ``ba_rate_hz``)
    * - R2
      - The OFF comparator decided about 30 us after its trip point at tt.
@@ -270,3 +271,9 @@ the drawn tile and the sequencer's power, and are not covered yet.
      - Not fixed yet: the clock is to be gated and its power printed by the flow
        bench.
      - not covered yet
+   * - R15
+     - Ramps counted decision delay; static steps gave ON 0.153, OFF 0.152 at
+       ff_hot, 200 nA.
+     - threshold rows
+     - Sixth ON branch and OFF diode; OFF stays open at 0.244 (ff_hot, 20 pA).
+     - ``threshold`` static steps

@@ -27,56 +27,62 @@ photoreceptors settle, arms the pixels and clamps the requests in power-down.
 Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone,
 which ends in SIGNOFF PASS for the drawn pixel (`signoff/pixel.toml`) and the drawn bias
 generator (`signoff/biasgen.toml`), and SIGNOFF OPEN for the tile (`signoff/lervia.toml`),
-with only the reset-settling row at ss_cold on the pending list. The tile's figures come
+with the OFF threshold at ff_hot and 20 pA and the reset-settling row at ss_cold on the
+pending list. The tile's figures come
 from the extracted pixel and bias generator (capacitance only), with the sequencer in RTL
 and its request clamps and buffers as kit cells at transistor level. The tile itself is
 not drawn yet. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and
 ff_hot (ff, 1.98 V, 70 C). The worst value is given with the corner where it occurs,
 and `doc/datasheet.rst` gives every row at every corner, the model's parameters and
-the plots.
+the plots. A threshold is the smallest step of light that gives its request within
+500 us of a settled reset, after the wake-up release and after an acknowledge.
 
 | Row | Limit | Worst | Corner |
 | --- | --- | --- | --- |
-| ON threshold, 20 pA, 2 nA and 200 nA | 0.16 to 0.24 | 0.153, missed (range 0.153 to 0.208) | ff_hot, 200 nA |
-| OFF threshold, 20 pA, 2 nA and 200 nA | 0.16 to 0.24 | 0.152, missed (range 0.152 to 0.223) | ff_hot, 200 nA |
-| ON threshold sigma, 30 samples | at most 0.035 | 0.0101 | tt |
-| OFF threshold sigma, 30 samples | at most 0.035 | 0.0088 | tt |
-| Step of 1.32, latency at 20 pA, 2 nA, 200 nA | at most 3 ms | 0.0729 ms | ff_hot |
+| ON threshold, 20 pA, 2 nA and 200 nA | 0.16 to 0.24 | 0.232 (range 0.172 to 0.232) | ff_hot, 20 pA |
+| OFF threshold, 20 pA, 2 nA and 200 nA | 0.16 to 0.24 | 0.244, missed (range 0.167 to 0.244) | ff_hot, 20 pA |
+| ON threshold sigma, 30 samples | at most 0.035 | 0.0116 | tt |
+| OFF threshold sigma, 30 samples | at most 0.035 | 0.0110 | tt |
+| Step of 1.32, latency at 20 pA, 2 nA, 200 nA | at most 3 ms | 0.0824 ms | ff_hot |
 | Step of 1.32, requests in 5 ms | exactly 1 | 1 | every corner |
 | Photoreceptor linearity | at most 5 % | 2.12 % | ff_hot |
 | Photoreceptor phase margin, quarter decades | at least 45 deg | 46.3 deg | ss_cold, 20 pA |
-| Photoreceptor start-up at 200 pA | at most 300 us | 77.1 us | ss_cold |
+| Photoreceptor start-up at 200 pA | at most 300 us | 78.3 us | ss_cold |
 | Change amplifier phase margin | at least 45 deg | 92.4 deg | ss_cold |
 | Wake-up, enable to armed at 200 pA | at most 300 us | 214 us | every corner |
 | Wake-up, requests before the step | 0 | 0 | every corner |
-| Wake-up, step latency | at most 1 ms | 0.011 ms | ss_cold, ff_hot |
+| Wake-up, step latency | at most 1 ms | 0.012 ms | ss_cold, ff_hot |
 | Wake-up, requests after the step | exactly 1 | 1 | every corner |
-| Active power at 200 pA | at most 1.7 uW | 0.936 uW | tt |
+| Active power at 200 pA | at most 1.7 uW | 0.940 uW | tt |
 | Power-down current (stretch) | at most 5 nA | 0.681 nA | ff_hot |
-| Whole tile, requests per ramp of 1.0 | 4 to 6 | 4 (range 4 to 6) | every corner |
-| Model thresholds against the transistors | at most 10 % | 2.57 % | tt |
-| Background activity, model (stretch) | at most 1 Hz | 6.11 Hz, missed | ff_hot |
+| Whole tile, requests per ramp of 1.0 | 4 to 6 | 4 (range 4 to 5) | every corner |
+| Model thresholds against the transistors | at most 10 % | 2.12 % | ss_cold |
+| Background activity, model (stretch) | at most 1 Hz | 5.58 Hz, missed | ff_hot |
 | Sequencer bench failures | 0 | 0 | one run |
 | Unknown outputs after reset | 0 | 0 | one run |
 | Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | 3.12 ns | one run |
 | Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | 0.166 ns | one run |
 | Routing and antenna violations | 0 | 0 | one run |
-| Start-up at 20 pA (own row) | at most 180 us | 163 us | ff_hot |
+| Start-up at 20 pA (own row) | at most 180 us | 164 us | ff_hot |
 | Wake-up at 20 pA, requests before and after the step (own rows) | 0 and 1 | 0 and 1 | every corner |
 | Request held through a 200 us acknowledge (own rows) | 1 request, none dropped or swapped | as required | every corner |
-| Refractory period (own row) | 10 to 20 us | 14.0 to 18.1 us | ff_hot, tt |
-| Refractory period taken into the model (own row) | 10 to 20 us | 14.0 to 18.1 us | ff_hot, tt |
-| Reset charge injection (own row) | within 0.01 | 0.00999 (range -0.0028 to 0.0100) | ss_cold |
-| Reset settling after a 1 us acknowledge (own row) | within 0.01 | 0.0122, missed (range -0.0016 to 0.0122) | ss_cold |
+| Refractory period (own row) | 10 to 20 us | 14.0 to 18.0 us | ff_hot, tt |
+| Refractory period taken into the model (own row) | 10 to 20 us | 14.1 to 18.1 us | ff_hot, tt |
+| Reset charge injection (own row) | within 0.01 | 0.00999 (range -0.0033 to 0.0100) | ss_cold |
+| Reset settling after a 1 us acknowledge (own row) | within 0.01 | 0.0124, missed (range -0.0023 to 0.0124) | ss_cold |
 | Requests at the default and a 10 ns time step (own rows) | equal, none from a dark pixel | equal, none | every corner |
+| ON and OFF thresholds at 2 nA, typical (own rows) | 0.16 to 0.24 | 0.202 and 0.189 | tt |
 
 The drawn pixel alone passes DRC and LVS, its ON threshold row and its planted layout
 fault. The tile's four planted faults (a bias generator diode, a refractory mirror, an
-ON mirror diode and a sequencer counter) are caught. The reset-settling row at ss_cold
-and the background-activity stretch row stay open, with their attempts in
+ON mirror diode and a sequencer counter) are caught. The OFF threshold at ff_hot and
+20 pA, the reset-settling row at ss_cold and the background-activity stretch row stay
+open, with their attempts in
 `doc/design_notes.rst`, and are listed in `signoff/pending`, which `.ci/run` prints,
 together with the parts that are not built yet. In power-down at ff_hot the bias
-generator draws 0.028 nA and each pixel 0.163 nA. CI took 786 s on 8 cores.
+generator draws 0.028 nA and each pixel 0.163 nA. CI took 2573 s on 8 cores, over
+the 30 minutes aimed at, because the static threshold bench runs eight transients of
+the four-pixel tile for each corner, background and mismatch sample.
 
 ## Use
 
