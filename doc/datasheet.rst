@@ -31,10 +31,10 @@ Ports
      - Description
    * - ``vdda``, ``vss``
      - supply
-     - pixels and bias generator, 1.62 to 1.98 V
+     - pixels and bias generator, one 1.62 to 1.98 V supply with ``vddd``
    * - ``vddd``
      - supply
-     - sequencer and its buffers, 1.62 to 1.98 V
+     - sequencer and its buffers, tied to ``vdda``
    * - ``iref``
      - input
      - reference current, 10 nA drawn out of the pin by your reference source
@@ -60,6 +60,11 @@ Ports
      - input
      - 4-phase acknowledges from your receiver
 
+Tie ``vddd`` to ``vdda``. The sequencer's buffers drive ``bias_en`` and ``hold`` from
+``vddd`` onto pfet gates whose sources sit on ``vdda``, with no level shifter, so a
+``vddd`` below ``vdda`` leaves those pfets partly on. The bias lines then do not sit
+at their off rails, and neither power-down nor the wake-up works as described here.
+
 Normal operation
 ----------------
 
@@ -71,7 +76,11 @@ period. The first polarity to trip is held until you acknowledge it, so a late
 acknowledge (200 us was simulated) gives neither a dropped request nor one of the
 other polarity. Because the request rises only once the amplifier has moved by the
 contrast threshold since its last reset, a step of 1.32 in light gives exactly one
-event, and a ramp of 1.0 in ln I gives four to six.
+event, and a ramp of 1.0 in ln I gives four to six. At ff_hot the floating node's
+drift moves the trip points during a long still spell, so a step of 1.32 that comes
+long after the pixel's last event can give no event. The step figures hold for a step
+soon after the last reset. The ``steps`` bench steps 0.78 ms after ``armed`` rises,
+and the ``wakeup`` bench 1 us after.
 
 A threshold is the smallest step of light, in ln of the photocurrent alone, that
 gives its request within 500 us of a settled reset, whether that reset was the

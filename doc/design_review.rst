@@ -169,7 +169,7 @@ by block, and on the extraction with one corrected junction area. R4 to R8 and t
 comparator delay of R2 are fixed or measured by the rows named below, and R13 by the
 removal of the layout planners. R9 to R12 and R14 ask for the redrawn, tileable pixel,
 the drawn tile and the sequencer's power, and are not covered yet. R15 came from a
-later reading of the threshold bench.
+later reading of the threshold bench, and R16 from a reading of the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,9 @@ later reading of the threshold bench.
      - threshold rows
      - Sixth ON branch and OFF diode; OFF stays open at 0.244 (ff_hot, 20 pA).
      - ``threshold`` static steps
+   * - R16
+     - The datasheet let vddd run below vdda and promised one event for a late
+       step at ff_hot.
+     - user guidance
+     - vddd tied to vdda; the step figures hold soon after a reset.
+     - datasheet only, no run
