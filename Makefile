@@ -8,7 +8,7 @@ MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/lervia.toml
 
-.PHONY: all layout tile test logic model fan sweep check crossings flow clean
+.PHONY: all layout tile test logic model fan sweep check crossings threshold-crossings flow clean
 
 all: build/wake_sequencer.vvp
 
@@ -51,6 +51,11 @@ CROSSING_BENCHES := pr_loop ca_loop threshold late_ack supply wakeup
 CROSSING_CORNERS := ff_hot_low,ss_cold_high,ff_rc_high,ss_rc_low
 crossings: all layout
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings
+
+# Run the threshold benches at every supply, temperature and process crossing, outside CI
+THRESHOLD_JOBS ?= 4
+threshold-crossings: all layout
+	$(SIGNOFF) sim crossings/thresholds.toml threshold spacing --samples 0 -j $(THRESHOLD_JOBS) --out build/threshold-crossings
 
 # Characterise the pixel at typical and refresh the model's committed parameters
 model: all layout

@@ -24,3 +24,16 @@ areceiver_out [ack_d] [ack_source] receiver_out
 rreceiver ack_source ack 10k
 cwire ack 0 10f
 .ends receiver
+
+* Acknowledge each request from a kit buffer whose input follows the request through an
+* RC of 1 us, so that ack rises and falls about 0.7 us after the request, as a fast
+* receiver on vddd would. The request lines see a kit or2 input, beside the bench's
+* request_load.
+.subckt buffer_receiver req_on req_off ack
+vsupply supply 0 {vddd}
+xany req_on req_off 0 0 supply supply any sky130_fd_sc_hd__or2_1
+rdelay any delayed 100k
+cdelay delayed 0 10p
+xdrive delayed 0 0 supply supply ack sky130_fd_sc_hd__buf_2
+cwire ack 0 10f
+.ends buffer_receiver

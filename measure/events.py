@@ -259,7 +259,51 @@ def measure_wakeup(waves, stimulus):
             + [("events", count) for count in events])
 
 
-MEASURES = {"steps": measure_steps, "tile": measure_tile, "wakeup": measure_wakeup}
+# Pixels of the spacing bench: (request that the ramp gives, the other request, rate)
+SPACING_PIXELS = (("on", "off", 0), ("on", "off", 1), ("off", "on", 0), ("off", "on", 1))
+
+
+def spacing_near_centre(times, light, centre, sign, what):
+    # Spacing in ln I along the ramp from the request nearest the centre to the next
+    along = sign * (np.interp(times, light[0], light[1]) - centre)
+    if along.size < 2:
+        raise InputError(f"{what}: {along.size} request(s) on the ramp, two are needed for a spacing")
+    first = int(np.argmin(np.abs(along[:-1])))
+    return along[first + 1] - along[first]
+
+
+def measure_spacing(waves, stimulus):
+    names = all_requests() + [f"lnph{k}" for k in PIXELS]
+    waves.require(names)
+    centre = stimulus.get("centre")
+    start, end = stimulus.span("ramp")
+    waves.cover(start, end)
+    stimulus.require(["rates"], count=2)
+    rates = stimulus.values["rates"]
+    if not 0 < rates[0] < rates[1]:
+        raise InputError(f"{stimulus.path}: rates must be positive, the slow one first")
+
+    spacings = {"on": [], "off": []}
+    wrong = 0
+    for k, (right, other, rate) in enumerate(SPACING_PIXELS):
+        times = inside(waves.rising(f"req_{right}{k}"), start, end)
+        sign = 1 if right == "on" else -1
+        what = f"pixel {k} {right} ramp at {rates[rate]:g} per s"
+        spacings[right].append(spacing_near_centre(times, (waves.time, waves.columns[f"lnph{k}"]),
+                                                   centre, sign, what))
+        wrong += inside(waves.rising(f"req_{other}{k}"), start, end).size
+
+    # A straight line through the two rates, taken at zero rate
+    figures = []
+    for polarity in ("on", "off"):
+        slow, fast = spacings[polarity]
+        figures.append((polarity, slow - rates[0] * (fast - slow) / (rates[1] - rates[0])))
+    for polarity in ("on", "off"):
+        figures += [(f"{polarity}_slow", spacings[polarity][0]), (f"{polarity}_fast", spacings[polarity][1])]
+    return figures + [("wrong_events", wrong)]
+
+
+MEASURES = {"spacing": measure_spacing, "steps": measure_steps, "tile": measure_tile, "wakeup": measure_wakeup}
 
 
 def main():

@@ -313,6 +313,70 @@ def test_wakeup_never_armed(tmp_path):
     assert "armed" in result.stderr
 
 
+# Spacing bench
+# Each pixel's light is a straight ramp in ln I; requests are placed at chosen distances
+# along it from the centre, so the spacing and its extrapolation to zero rate are known.
+CENTRE = np.log(2e-11)
+T_RAMP, RAMP_END = 0.4 * MS, 4.4 * MS
+RATES = (250.0, 500.0)
+SPACING_POINTS = {
+    0: ("on", [-0.15, 0.03, 0.28, 0.52]),
+    1: ("on", [-0.2, -0.08, 0.18]),
+    2: ("off", [-0.1, 0.12, 0.35]),
+    3: ("off", [-0.3, -0.04, 0.2]),
+}
+
+
+def spacing_run(folder, points=SPACING_POINTS, wrong=()):
+    time = grid(RAMP_END)
+    columns = {f"req_{polarity}{k}": np.zeros_like(time) for k in range(4) for polarity in ("on", "off")}
+    for k, (polarity, along) in points.items():
+        rate = RATES[k % 2]
+        # light runs up for ON pixels and down for OFF pixels, from the ramp's start
+        direction = 1 if polarity == "on" else -1
+        columns[f"lnph{k}"] = CENTRE + direction * (-0.4 + rate * np.maximum(time - T_RAMP, 0))
+        starts = [T_RAMP + (x + 0.4) / rate for x in along]
+        columns[f"req_{polarity}{k}"] = pulses(time, [start - CROSSING for start in starts])
+    for k, start in wrong:
+        other = "off" if points[k][0] == "on" else "on"
+        columns[f"req_{other}{k}"] = np.maximum(columns[f"req_{other}{k}"], pulses(time, [start]))
+    write_waves(folder, time, columns)
+    write_stimulus(folder, {"vdd": VDD, "centre": CENTRE, "rates": RATES, "ramp": [T_RAMP, RAMP_END]})
+    return run("spacing", folder)
+
+
+def test_spacing_takes_the_pair_nearest_the_centre(tmp_path):
+    result, figures = spacing_run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    # ON: 0.25 at the slow rate (0.03 to 0.28), 0.26 at the fast one (-0.08 to 0.18)
+    check(figures, "on_slow", [0.25], 1e-3)
+    check(figures, "on_fast", [0.26], 1e-3)
+    check(figures, "on", [0.24], 2e-3)
+    # OFF: 0.22 at the slow rate (-0.1 to 0.12), 0.24 at the fast one (-0.04 to 0.2)
+    check(figures, "off_slow", [0.22], 1e-3)
+    check(figures, "off_fast", [0.24], 1e-3)
+    check(figures, "off", [0.2], 2e-3)
+    assert figures["wrong_events"] == [0]
+
+
+def test_spacing_counts_the_other_polarity(tmp_path):
+    result, figures = spacing_run(tmp_path, wrong=[(1, 2 * MS), (3, 1 * MS), (3, 3 * MS)])
+    assert result.returncode == 0, result.stderr
+    assert figures["wrong_events"] == [3]
+
+
+def test_spacing_needs_two_requests(tmp_path):
+    points = dict(SPACING_POINTS)
+    points[2] = ("off", [0.1])
+    assert_refused(spacing_run(tmp_path, points)[0], "pixel 2")
+
+
+def test_spacing_needs_the_slow_rate_first(tmp_path):
+    spacing_run(tmp_path)
+    replace_in("stimulus.txt", "rates 250.0 500.0", "rates 500.0 250.0")(tmp_path)
+    assert_refused(run("spacing", tmp_path)[0], "rates")
+
+
 # Missing or garbled input
 def replace_in(name, old, new, count=1):
     def change(folder):
