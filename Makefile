@@ -54,8 +54,9 @@ crossings: all layout
 
 # Run the threshold benches at every supply, temperature and process crossing, outside CI
 THRESHOLD_JOBS ?= 4
+THRESHOLD_CORNERS := tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_high,ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high,ff_hot_low
 threshold-crossings: all layout
-	$(SIGNOFF) sim crossings/thresholds.toml threshold spacing --samples 0 -j $(THRESHOLD_JOBS) --out build/threshold-crossings
+	$(SIGNOFF) sim crossings/thresholds.toml threshold spacing --corner $(THRESHOLD_CORNERS) --samples 0 -j $(THRESHOLD_JOBS) --out build/threshold-crossings
 
 # Characterise the pixel at typical and refresh the model's committed parameters
 model: all layout

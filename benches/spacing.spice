@@ -12,7 +12,7 @@ Lervia thresholds from the spacing of a pixel's own requests on slow ramps
 * ln I between the request nearest the background and the next one, and extrapolates
 * the two rates to zero rate, which leaves out the decision and reset delays.
 * The time step is held to 1 us: on these slow ramps ngspice otherwise takes steps of
-* 40 to 80 us, and the request times moved by up to 0.1 in ln I with the run's length.
+* 40 to 80 us, and a 5 us limit moved the slow ON spacing by 0.017.
 .param background=2n rate_slow=0.25e3 rate_fast=0.5e3
 .param below=0.4 above=0.5
 .param t_bias=5u t_release=185u t_ramp=435u

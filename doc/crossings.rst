@@ -337,3 +337,113 @@ At ff_hot_low the ON threshold at 20 pA is 0.244 and the OFF threshold at 200 nA
 0.1598, the second after an acknowledge (0.166 after the wake-up release). Both stay
 listed in ``signoff/pending``. At ff_rc_high the OFF threshold at 20 pA, 0.238, lies
 within 1 % of its limit.
+
+Run 5: thresholds at every supply, temperature and process crossing
+-------------------------------------------------------------------
+
+The static threshold bench and the request-spacing bench (each request acknowledged by
+a kit buffer about 0.7 us after it, ramps at 0.25 and 0.5 per ms taken to zero rate),
+on the commit that added the spacing bench (four extracted pixels on the extracted
+bias generator, the circuit of Run 4). Command: ``make threshold-crossings``, which
+then ran ``signoff sim crossings/thresholds.toml threshold spacing --samples 0`` over
+the ten crossings of ``crossings/thresholds.toml`` and the three locked corners (the
+target now names the ten crossings alone). Resistance and capacitance follow the
+transistors; the locked corners gave the same figures as the whole run. Each cell
+gives 20 pA, 2 nA and 200 nA. The other benches were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature
+     - Static ON (0.16 to 0.24)
+     - Static OFF (0.16 to 0.24)
+     - ON from request spacing (0.16 to 0.24)
+     - OFF from request spacing (0.16 to 0.24)
+   * - tt
+     - tt, 1.80 V, 27 C
+     - 0.199, 0.202, 0.186
+     - 0.199, 0.189, 0.178
+     - 0.204, 0.206, 0.191
+     - 0.189, 0.190, 0.178
+   * - tt_cold_low
+     - tt, 1.62 V, 0 C
+     - 0.212, 0.213, 0.195
+     - 0.208, 0.196, 0.182
+     - 0.210, 0.215, 0.201
+     - 0.193, 0.198, 0.185
+   * - tt_cold_high
+     - tt, 1.98 V, 0 C
+     - 0.204, 0.203, 0.185
+     - 0.214, 0.205, 0.188
+     - 0.217, 0.204, 0.196
+     - 0.191, 0.203, 0.182
+   * - tt_hot_low
+     - tt, 1.62 V, 70 C
+     - 0.237, 0.192, 0.180
+     - 0.231, 0.173, 0.161
+     - 0.247, 0.204, 0.185 (missed)
+     - 0.221, 0.177, 0.163
+   * - tt_hot_high
+     - tt, 1.98 V, 70 C
+     - 0.229, 0.185, 0.171
+     - 0.2394, 0.179, 0.168
+     - 0.2406, 0.196, 0.184 (missed)
+     - 0.216, 0.178, 0.167
+   * - ss_cold
+     - ss, 1.62 V, 0 C
+     - 0.211, 0.211, 0.194
+     - 0.208, 0.196, 0.182
+     - 0.186, 0.216, 0.198
+     - 0.191, 0.200, 0.185
+   * - ss_cold_high
+     - ss, 1.98 V, 0 C
+     - 0.193, 0.201, 0.184
+     - 0.214, 0.204, 0.189
+     - 0.213, 0.205, 0.188
+     - 0.201, 0.206, 0.189
+   * - ss_hot_low
+     - ss, 1.62 V, 70 C
+     - 0.231, 0.190, 0.178
+     - 0.229, 0.171, 0.1598 (missed)
+     - 0.245, 0.202, 0.187 (missed)
+     - 0.217, 0.176, 0.1595 (missed)
+   * - ss_hot_high
+     - ss, 1.98 V, 70 C
+     - 0.225, 0.183, 0.172
+     - 0.236, 0.177, 0.166
+     - 0.227, 0.189, 0.179
+     - 0.221, 0.176, 0.164
+   * - ff_cold_low
+     - ff, 1.62 V, 0 C
+     - 0.212, 0.216, 0.196
+     - 0.208, 0.197, 0.183
+     - 0.217, 0.220, 0.200
+     - 0.197, 0.198, 0.184
+   * - ff_cold_high
+     - ff, 1.98 V, 0 C
+     - 0.207, 0.204, 0.188
+     - 0.215, 0.206, 0.189
+     - 0.207, 0.208, 0.200
+     - 0.200, 0.197, 0.193
+   * - ff_hot_low
+     - ff, 1.62 V, 70 C
+     - 0.244, 0.193, 0.180 (missed)
+     - 0.232, 0.173, 0.1598 (missed)
+     - 0.251, 0.207, 0.197 (missed)
+     - 0.224, 0.177, 0.156 (missed)
+   * - ff_hot
+     - ff, 1.98 V, 70 C
+     - 0.232, 0.185, 0.172
+     - 0.244, 0.180, 0.167 (missed)
+     - 0.252, 0.201, 0.195 (missed)
+     - 0.220, 0.175, 0.163
+
+The ON threshold at 20 pA fails after a fast receiver's acknowledge at 70 C with every
+process at 1.62 V and with typical and fast transistors at 1.98 V: 0.252 at ff_hot,
+0.251 at ff_hot_low, 0.247 at tt_hot_low, 0.245 at ss_hot_low and 0.2406 at
+tt_hot_high. The static ON threshold fails at ff_hot_low and 20 pA (0.244), the
+static OFF threshold at ff_hot and 20 pA (0.244) and at 200 nA at ff_hot_low and
+ss_hot_low (0.1598 both), and the OFF request spacing at 200 nA at ff_hot_low (0.156)
+and ss_hot_low (0.1595). At 0 C every threshold lies inside at every process and
+supply. These stay listed in ``signoff/pending``.

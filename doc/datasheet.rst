@@ -94,9 +94,17 @@ leakage on the photodiode node (about 2 pA at ff_hot) add to every background, s
 70 C a step of 1.32 at 20 pA moves ln I by 0.22 to 0.23 rather than 0.28, and the
 thresholds at 20 pA lie above those at 2 nA, OFF more than ON. At 200 nA the feedback
 transistor nears moderate inversion, the slope S rises by about 7 %, and the
-thresholds are a little lower. The ON threshold stays inside 0.16 to 0.24 from 20 pA
-to 200 nA at every corner. The OFF threshold does too at tt and ss_cold, but it fails
-at ff_hot and 20 pA, where it is 0.244, above 0.24.
+thresholds are a little lower. At tt and ss_cold both thresholds stay inside 0.16 to
+0.24 from 20 pA to 200 nA, after the wake-up release and after an acknowledge. At
+ff_hot and 20 pA the OFF threshold is 0.244, above 0.24, and the ON threshold lies at
+0.24: 0.232 after the wake-up release, but after an acknowledge from a fast receiver
+(one that drives ``ack`` from a kit buffer about 0.7 us after the request) the next
+ON request needs 0.252, and fails. The ``spacing`` bench measures that case on slow
+ramps: ON requests on a ramp through 20 pA lie 0.252 apart at ff_hot, taken to zero
+rate, and 0.186 to 0.216 apart at every other corner and background, and OFF
+requests 0.163 to 0.220 apart. At 70 C the same case fails with typical transistors
+(0.247 at 1.62 V, 0.2406 at 1.98 V) and with slow ones at 1.62 V (0.245); at 0 C every
+threshold lies inside at every process and supply (``doc/crossings.rst``, Run 5).
 
 Power-down and wake-up
 ----------------------
@@ -119,7 +127,8 @@ Results
 
 Every figure in this section comes from one whole sign-off run, ``.ci/run`` on a clean
 clone (``signoff run signoff/lervia.toml``, verdict SIGNOFF OPEN with the OFF threshold
-at ff_hot and 20 pA and the reset-settling row at ss_cold pending), unless a table says
+and the ON request spacing at ff_hot and 20 pA and the reset-settling row at ss_cold
+pending), unless a table says
 otherwise. In that run the pixel and the bias generator are drawn and extracted by Magic
 (capacitance only), while the request
 clamps and buffers (kit cells) and the photodiode are schematic and the sequencer runs
@@ -130,8 +139,12 @@ cases), the table gives their range. Each threshold is the one of the two resets
 wake-up release and acknowledge, that leaves less margin inside 0.16 to 0.24. The two
 differ by 0.006 at most, OFF after an acknowledge lying lower because the change
 amplifier has not quite settled after a 1 us acknowledge (OFF at ff_hot and 200 nA is
-0.172 after the release and 0.167 after an acknowledge). Rows marked own are the
-project's own, beyond the specification's.
+0.172 after the release and 0.167 after an acknowledge). The request-spacing rows
+(``spacing`` bench) take the same thresholds from the pixel's own requests on ramps
+of 0.25 and 0.5 per ms through the background, each acknowledged by a kit buffer about
+0.7 us after the request, as the spacing between the request nearest the background
+and the next, taken to zero rate; runs of the same deck at other time steps moved
+them by about 0.01. Rows marked own are the project's own, beyond the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +185,41 @@ project's own, beyond the specification's.
      - 0.178
      - 0.182
      - 0.167
+   * - ON threshold from request spacing, fast receiver, 20 pA (own, missed at ff_hot)
+     - 0.16 to 0.24 ln
+     - 0.204
+     - 0.186
+     - 0.252
+   * - ON threshold from request spacing, 2 nA (own)
+     - 0.16 to 0.24 ln
+     - 0.206
+     - 0.216
+     - 0.201
+   * - ON threshold from request spacing, 200 nA (own)
+     - 0.16 to 0.24 ln
+     - 0.191
+     - 0.198
+     - 0.195
+   * - OFF threshold from request spacing, fast receiver, 20 pA (own)
+     - 0.16 to 0.24 ln
+     - 0.189
+     - 0.191
+     - 0.220
+   * - OFF threshold from request spacing, 2 nA (own)
+     - 0.16 to 0.24 ln
+     - 0.190
+     - 0.200
+     - 0.175
+   * - OFF threshold from request spacing, 200 nA (own)
+     - 0.16 to 0.24 ln
+     - 0.178
+     - 0.185
+     - 0.163
+   * - Requests of the other polarity on the spacing ramps (own)
+     - 0
+     - 0
+     - 0
+     - 0
    * - ON threshold sigma, 30 samples
      - at most 0.035 ln
      - 0.0116
@@ -611,7 +659,10 @@ Open items
 The pending list (``signoff/pending``) holds what is not met. The OFF threshold at
 ff_hot and 20 pA is 0.244, above 0.24. At ff_hot the OFF threshold spans a ratio of
 1.46 from 200 nA to 20 pA, against the 1.5 of the window, because dark current and the
-pixel's own leakage on the photodiode node weigh on a dim step down. After an ON or
+pixel's own leakage on the photodiode node weigh on a dim step down. After an
+acknowledge from a fast receiver the ON threshold at ff_hot and 20 pA is 0.252 (request
+spacing). A return of junction current into the photodiode node brought both below
+0.24 but slowed the dim start-up past its 180 us row, so it is not in the pixel. After an ON or
 OFF request acknowledged in 1 us, the change amplifier output at ss_cold lands 0.0105
 to 0.0124 in ln I above its settled reset level, against the 0.01 of the project's own
 reset-settling row. Nearly all of it is the switch injection that the cancelling nfet

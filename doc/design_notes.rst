@@ -4,7 +4,8 @@ Design notes
 Each note records a failure met while designing the tile, its cause and the fix.
 Figures come from schematic simulations with ``signoff sim`` at the corner named,
 except in the section on the drawn pixel in the tile, the layout sections and the
-sections on the light range, the static thresholds, the comparator delay, the change
+sections on the light range, the static thresholds, the thresholds after a fast
+acknowledge, the comparator delay, the change
 amplifier reset and power-down leakage, where they come from the extracted pixel or
 the block's own extraction, as each note says. A note that names the whole run means the ``.ci/run``
 run that the datasheet gives.
@@ -609,6 +610,69 @@ Spread over the light range at ff_hot
    A reset that settles within the refractory period would remove that, and a
    smaller leakage on the photodiode node would lower the 20 pA end. Either would
    give the OFF window its margin.
+
+Thresholds after a fast acknowledge
+-----------------------------------
+
+These notes come from the extracted pixels and bias generator at ff_hot and 20 pA.
+The figures from ``spacing`` and ``threshold`` are ``signoff sim`` runs; the others
+come from copies of those runs' decks, edited and run with ngspice alone, as each
+note says.
+
+Request spacing after a fast acknowledge
+   The static threshold bench acknowledged at 20 pA only after 100 us and after a
+   request of the other polarity, and read ON 0.232 and OFF 0.244 at ff_hot. The
+   spacing bench acknowledges each request from a kit buffer about 0.7 us after it,
+   and gives ON 0.252 and OFF 0.220 there, taken to zero rate from ramps at 0.25 and
+   0.5 per ms. In a deck copy that saved the pixel's nodes, the change amplifier
+   output rose about 4 mV toward OFF in the 20 us after the reset switch opened, and
+   each other pixel's reset kicked vpr by about 1 mV and the output by a few mV.
+
+Time step on slow ramps
+   With ``tran 1u`` alone ngspice took steps of 40 to 80 us on the ramps. In copies
+   of the same deck, a step limit of 5 us gave an ON spacing at the slow rate of
+   0.269 against 0.252 at 1 us, and 0.25, 0.5, 1 and 2 us gave 0.247 to 0.258. The
+   same deck gave a zero-rate ON of 0.247 run by ngspice alone and 0.252 in
+   ``signoff sim``. The bench holds the step to 1 us, the spread of about 0.005
+   doubles once taken to zero rate, and the figures here are ``signoff sim`` runs,
+   which gave the same figures each time they were repeated.
+
+Light-dependent share of the photodiode node
+   A DC sweep of a deck copy (ff_hot) gives the photoreceptor output 24.6 mV per
+   e-fold at 20 pA and 31.6 mV at 2 nA. An ideal 2 pA source into the photodiode node
+   raised the 20 pA figure to 26.7 mV and a 2 pA sink lowered it to 22.8 mV, as a
+   share of about 5 pA beside the photocurrent predicts. At the operating point the
+   photodiode's dark current is 2.83 pA and its junction 0.53 pA (bench model), and
+   the feedback fingers' source junctions draw 0.135 pA each (1.08 pA). The kit's
+   junction current flows mostly along field-oxide edges (the perimeter less the
+   gate edge): the half of a 6.5 um drain shared between two gates that each
+   finger takes leaks 34 fA at ff_hot, a 4 um outer drain 0.33 pA. Three attempts returned current into the
+   node from p+ drains in the vdda well:
+
+   1. The kit's p+ diode (``diode_pd2nw_05v5``) on the node: in the sign-off model
+      set it passes no reverse current (operating-point probe at ff, 70 C), and with
+      it in a deck copy the tile transient stopped at wake-up (timestep too small at
+      8 us). Not drawn.
+   2. A pfet of ten 6.5/1 fingers, gates, sources and well on vdda and the five
+      shared inner drains on the node: about 0.3 pA (24.9 mV per e-fold in the
+      sweep). Static ON 0.236 and OFF 0.237, spacing ON 0.243 and OFF 0.218, and the
+      dim start-up (``startup`` at 20 pA) took 178 us against 164 us before. Drawn,
+      DRC and LVS clean; not kept.
+   3. Four pfets of two 4/1 fingers with their outer drains on the node, about
+      2.6 pA at 70 C and a few fA at 27 C (27.4 mV per e-fold). Static ON 0.218 and
+      OFF 0.214, spacing ON 0.231 and OFF 0.200: the thresholds were mended. The dim
+      start-up at ff_hot took 191 us against its 180 us row, with the vdda wiring
+      beside the drains and again with it moved below the devices (the extracted
+      wiring on the node rose from 25 to 37 fF, beside the drains' junctions). Six and four of the eight drains (deck copies of the first wiring) took
+      187 and 182 us with spacing ON 0.240 and 0.233. Drawn, DRC and LVS clean; not
+      kept.
+
+   The dim start-up ends on a tail of about 34 us at ff_hot and 20 pA, set by the
+   node's capacitance over the net current through the feedback transistor. A
+   return that lowers the share at 20 pA lowers that current in the same proportion
+   and adds capacitance, so it cannot pass both rows alone: a fix needs a smaller
+   capacitance on the photodiode node (its wiring is 25 fF, 8.4 fF of it to vdda) or
+   a faster start-up beside it. The ON spacing row stays open at 0.252.
 
 Comparator OFF delay
 --------------------

@@ -15,8 +15,8 @@ the case. A row whose cover is not built yet says so, and the part is listed in
 The covering run is the ``make check`` run whose figures the README gives, with the
 pixel drawn and extracted (capacitance only) at tt, ss_cold and ff_hot. In that run
 every case held except the reset settling of R5 at ss_cold, the background
-activity of R8 (a stretch row) and the OFF threshold of R15 at ff_hot and 20 pA,
-which ``signoff/pending`` lists with their figures.
+activity of R8 (a stretch row), the OFF threshold of R15 at ff_hot and 20 pA and
+the ON spacing of R17 there, which ``signoff/pending`` lists with their figures.
 R9 to R12 and R14 are not covered yet.
 
 Review of the plan
@@ -169,7 +169,8 @@ by block, and on the extraction with one corrected junction area. R4 to R8 and t
 comparator delay of R2 are fixed or measured by the rows named below, and R13 by the
 removal of the layout planners. R9 to R12 and R14 ask for the redrawn, tileable pixel,
 the drawn tile and the sequencer's power, and are not covered yet. R15 came from a
-later reading of the threshold bench, and R16 from a reading of the datasheet.
+later reading of the threshold bench, R16 from a reading of the datasheet, and R17
+from a tile with a fast receiver.
 
 .. list-table::
    :header-rows: 1
@@ -283,3 +284,9 @@ later reading of the threshold bench, and R16 from a reading of the datasheet.
      - user guidance
      - vddd tied to vdda; the step figures hold soon after a reset.
      - datasheet only, no run
+   * - R17
+     - A kit-buffer receiver acknowledging in 0.7 us raises ON at ff_hot, 20 pA to
+       0.252.
+     - threshold rows
+     - Not fixed: a leakage return mended it but slowed the dim start-up past 180 us.
+     - ``spacing`` ramps, own rows

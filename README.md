@@ -27,19 +27,21 @@ photoreceptors settle, arms the pixels and clamps the requests in power-down.
 Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone,
 which ends in SIGNOFF PASS for the drawn pixel (`signoff/pixel.toml`) and the drawn bias
 generator (`signoff/biasgen.toml`), and SIGNOFF OPEN for the tile (`signoff/lervia.toml`),
-with the OFF threshold at ff_hot and 20 pA and the reset-settling row at ss_cold on the
-pending list. The tile's figures come
+with the OFF threshold and the ON request spacing at ff_hot and 20 pA and the
+reset-settling row at ss_cold on the pending list. The tile's figures come
 from the extracted pixel and bias generator (capacitance only), with the sequencer in RTL
 and its request clamps and buffers as kit cells at transistor level. The tile itself is
 not drawn yet. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and
 ff_hot (ff, 1.98 V, 70 C). The worst value is given with the corner where it occurs,
 and `doc/datasheet.rst` gives every row at every corner, the model's parameters and
 the plots. A threshold is the smallest step of light that gives its request within
-500 us of a settled reset, after the wake-up release and after an acknowledge.
+500 us of a settled reset, after the wake-up release and after an acknowledge. The
+request-spacing rows take the thresholds from a pixel's own requests on slow ramps,
+each acknowledged by a fast receiver (a kit buffer about 0.7 us after the request).
 
 | Row | Limit | Worst | Corner |
 | --- | --- | --- | --- |
-| ON threshold, 20 pA, 2 nA and 200 nA | 0.16 to 0.24 | 0.232 (range 0.172 to 0.232) | ff_hot, 20 pA |
+| ON threshold, 20 pA, 2 nA and 200 nA | 0.16 to 0.24 | 0.232 (range 0.172 to 0.232); at 0.24 at ff_hot and 20 pA, where it fails after a fast receiver's acknowledge (request spacing below) | ff_hot, 20 pA |
 | OFF threshold, 20 pA, 2 nA and 200 nA | 0.16 to 0.24 | 0.244, missed (range 0.167 to 0.244) | ff_hot, 20 pA |
 | ON threshold sigma, 30 samples | at most 0.035 | 0.0116 | tt |
 | OFF threshold sigma, 30 samples | at most 0.035 | 0.0110 | tt |
@@ -72,12 +74,15 @@ the plots. A threshold is the smallest step of light that gives its request with
 | Reset settling after a 1 us acknowledge (own row) | within 0.01 | 0.0124, missed (range -0.0023 to 0.0124) | ss_cold |
 | Requests at the default and a 10 ns time step (own rows) | equal, none from a dark pixel | equal, none | every corner |
 | ON and OFF thresholds at 2 nA, typical (own rows) | 0.16 to 0.24 | 0.202 and 0.189 | tt |
+| ON threshold from request spacing, fast receiver (own row) | 0.16 to 0.24 | 0.252, missed (range 0.186 to 0.252) | ff_hot, 20 pA |
+| OFF threshold from request spacing, fast receiver (own row) | 0.16 to 0.24 | 0.163 (range 0.163 to 0.220) | ff_hot, 200 nA |
+| Requests of the other polarity on the spacing ramps (own row) | 0 | 0 | every corner |
 
 The drawn pixel alone passes DRC and LVS, its ON threshold row and its planted layout
 fault. The tile's four planted faults (a bias generator diode, a refractory mirror, an
-ON mirror diode and a sequencer counter) are caught. The OFF threshold at ff_hot and
-20 pA, the reset-settling row at ss_cold and the background-activity stretch row stay
-open, with their attempts in
+ON mirror diode and a sequencer counter) are caught. The OFF threshold and the ON
+request spacing at ff_hot and 20 pA, the reset-settling row at ss_cold and the
+background-activity stretch row stay open, with their attempts in
 `doc/design_notes.rst`, and are listed in `signoff/pending`, which `.ci/run` prints,
 together with the parts that are not built yet. In power-down at ff_hot the bias
 generator draws 0.028 nA and each pixel 0.163 nA. CI took 2573 s on 8 cores, over
@@ -98,6 +103,12 @@ Run the shortest bench of each block at the four crossings of the supply, temper
 and passive ranges, outside CI (results in `doc/crossings.rst`):
 
     make crossings
+
+Run the threshold and request-spacing benches at every crossing of 1.62 and 1.98 V
+with 0 and 70 C for typical, slow and fast transistors, outside CI (results in
+`doc/crossings.rst`):
+
+    make threshold-crossings
 
 Characterise the pixel at typical and refresh the model's parameters in
 `model/pixel_parameters.svh`, run the sequencer's bench and reset test, turn the fan
@@ -152,6 +163,6 @@ everything that failed is on the pending list.
 | `flow/` | the OpenROAD configuration, constraints and script for the sequencer |
 | `measure/`, `tests/` | event measurements and their tests; `tests/logic/` holds the sequencer's bench and `tests/faults/` the planted faults |
 | `layout/` | the pixel's Magic scripts, one a block, with device positions and tracks placed by hand |
-| `crossings/` | the configuration for `make crossings`, outside CI |
+| `crossings/` | the configurations for `make crossings` and `make threshold-crossings`, outside CI |
 | `signoff/` | the configurations of the tile and of the drawn pixel, and the pending list |
 | `doc/` | datasheet and its plots with their script, long records, design review, design notes, crossing runs and the layout picture with its script |
