@@ -85,9 +85,10 @@ request spacing at ff_hot and 20 pA, the reset-settling row at ss_cold and the
 background-activity stretch row stay open, with their attempts in
 `doc/design_notes.rst`, and are listed in `signoff/pending`, which `.ci/run` prints,
 together with the parts that are not built yet. In power-down at ff_hot the bias
-generator draws 0.028 nA and each pixel 0.163 nA. CI took 2573 s on 8 cores, over
+generator draws 0.028 nA and each pixel 0.163 nA. CI took 3005 s on 8 cores, over
 the 30 minutes aimed at, because the static threshold bench runs eight transients of
-the four-pixel tile for each corner, background and mismatch sample.
+the four-pixel tile for each corner, background and mismatch sample, and the spacing
+bench a ramp of up to 4.2 ms for each corner and background.
 
 ## Use
 
