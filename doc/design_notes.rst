@@ -665,7 +665,11 @@ Light-dependent share of the photodiode node
       beside the drains and again with it moved below the devices (the extracted
       wiring on the node rose from 25 to 37 fF, beside the drains' junctions). Six and four of the eight drains (deck copies of the first wiring) took
       187 and 182 us with spacing ON 0.240 and 0.233. Drawn, DRC and LVS clean; not
-      kept.
+      kept. Its first drawing failed LVS with pd shorted to vss: the metal3 riser from
+      the drains came down at x = 11.2 um, on the output capacitor's bottom-plate
+      strip (metal3 to 11.43 um), which Magic's DRC merges without a complaint. The
+      riser was moved to 12.1 um, 0.4 um clear of it, as the wide-metal3 spacing
+      asks.
 
    The dim start-up ends on a tail of about 34 us at ff_hot and 20 pA, set by the
    node's capacitance over the net current through the feedback transistor. A
